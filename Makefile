@@ -1,0 +1,55 @@
+# kokif build and check
+
+PYTHON ?= python3
+VENV := .venv
+KOKIF := $(VENV)/bin/kokif
+PYTEST := $(VENV)/bin/pytest
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+SIZING := blocks/modulator/sizing.toml
+TEMPLATES := $(wildcard blocks/modulator/templates/*.j2)
+CELLS := ota
+
+.PHONY: all venvs netlists cells layout extract test signoff check clean
+
+all: netlists layout extract
+
+$(KOKIF) $(PYTEST) &:
+	bash scripts/setup_venvs.sh
+
+venvs: $(KOKIF)
+
+# Render schematics
+build/cells/%.spice: $(SIZING) $(TEMPLATES) $(KOKIF)
+	$(KOKIF) render modulator $* --out build/cells
+
+netlists: $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+
+# Refresh the committed schematics after a sizing change
+cells: netlists
+	cp $(addprefix build/cells/,$(addsuffix .spice,$(CELLS))) cells/
+
+# Draw layouts
+build/gds/%.gds: layout/%.py layout/sg13.py $(SIZING)
+	@mkdir -p build/gds
+	klayout -zz -r layout/$*.py -rd sizing=$(SIZING) -rd out=$@
+
+layout: $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
+
+# Extract parasitics
+build/pex/%.spice: build/gds/%.gds cells/%.spice
+	bash scripts/extract.sh $*
+
+extract: $(addprefix build/pex/,$(addsuffix .spice,$(CELLS)))
+
+test: $(PYTEST) netlists
+	$(PYTEST) -v tests
+
+signoff: all
+	signoff run signoff/modulator.toml
+
+check: all test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,179 @@
+Design review
+=============
+
+The plan for kokif and the modulator was examined once, before any design
+work began, by reading it and working its numbers by hand against the
+requirements. Every finding is backed by a case in which the plan as written
+would fail, and each fix went into the plan. No limit of the specification
+was changed. A step number in the last column refers to the order of work in
+Kokif architecture, section Order of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 34 7 22 27
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - OTA output leaks at zero input
+     - With simple mirrors the output devices sit at VMEM (0.6 to 0.665 V)
+       and their diodes near 0.35 V, which at 1 GOhm per device leaks 0.4 to
+       0.6 nA against about 4 nA of signal at 30 mV and puts the rate 12 to
+       16 % low at tt and ss. On the schematic at tt, 10 um simple mirrors
+       leaked 5.4 nA and plain low-voltage cascodes 110 pA (160 pA at ss).
+     - high
+     - Cascoded mirrors. The zero-input current must stay under 95 pA (2.5 %
+       of the signal at 30 mV) at VRST and at VTH at every corner, and the
+       aim is 40 pA.
+     - ``zero_current_pa`` from ``benches/ota_dc.sp`` at VRST (0.600 V) and
+       VTH (0.665 V), with the cascoded mirrors now in ``cells/ota.spice``.
+       The schematic figures from ``signoff sim signoff/modulator.toml
+       ota_dc --schematic`` are 1.2 / 3.4 pA at tt, 11.2 / 16.2 pA at ss and
+       2.9 / 3.9 pA at ff (at VRST / VTH). The ``[[goal]]`` at 95 pA and
+       ``spike_rate`` at 30 mV at ss come with the modulator in step 4.
+   * - 2
+     - Comparator kickback moves the threshold
+     - The StrongARM input device takes 7 to 20 fC from VMEM (about 5 pF) at
+       every rising edge, and VMEM dips 1 to 3.5 mV while the decision forms.
+       Vref grows to 67 to 68.5 mV, and together with the other terms the
+       rate at ff and 150 mV misses by -6.8 to -9.7 %, which no bench with
+       VMEM forced can show.
+     - high
+     - A continuously biased preamplifier of about 1 uA ahead of the latch.
+     - ``spike_rate.threshold_shift_mv`` measured with VMEM free and held by
+       a ``[[goal]]``, and ``spike_rate`` at 150 mV at ff. Both are built
+       with the whole modulator in step 4.
+   * - 3
+     - CI cannot finish in 60 minutes
+     - At an estimated 0.1 s of one core per clock period, 15 spike-rate runs
+       of two intervals take 22 minutes and ENOB at three corners takes 50 to
+       100 minutes. CI would need 62 to 90 minutes on 2 cores, and the
+       planned pytest search could not score a single transient candidate.
+     - high
+     - ENOB at tt only. One firing period per spike-rate run (RSTN released
+       on a falling clock edge, run ended at the fall of the first SPIKE), a
+       1 ns maximum time step, a CI search over the DC and comparator stages
+       with recorded transient figures, and a hard 60-minute limit on the CI
+       run.
+     - The measured seconds per clock period of the extracted modulator,
+       recorded with its first run in step 4, and the CI run time.
+   * - 4
+     - Gm equation lacks the slope factor
+     - The input pair's bulk is the substrate, so the source term is
+       n*RDEG*I0*x. Without n the plan gave a Gm0 of 136 nS instead of 107
+       nS at tt, and a degeneration patch to 0.6 times RDEG would be
+       predicted at -18.5 % at ff but read about -9.6 %, which passes the row
+       and lets the fault through.
+     - medium
+     - The slope factor n on the degeneration term, taken from a DC fit of
+       the kit model. The fault patch cuts RDEG to a half or less and is
+       confirmed at every corner.
+     - The plan's equation now carries n. A pytest holding
+       ``kokif/equations.py`` to ``ota_dc.gm0_ns`` and ``gm_dev_pct`` within
+       5 % at tt, ss and ff comes in step 2. The short-degeneration fault,
+       with ``signoff sim`` of ``ota_dc`` at ff on the patch, comes in
+       step 6.
+   * - 5
+     - Clock excess sized at the wrong corner
+     - Cmem was sized for 200 periods with the typical Gm. At ff, where Gm
+       is about 30 % higher and Cmem 10 % lower, 150 mV integrates in about
+       150 periods and the clock excess of 1.5 to 2.5 periods costs -1.3 %,
+       which adds to the other rate terms because all share its sign.
+     - medium
+     - Cmem sized at ff. The rate error is kept as a signed budget at ff and
+       150 mV, at ss and 30 mV, and at the ss crossing with bcs passives.
+     - ``spike_rate`` at 150 mV at ff in step 4, and at the ss crossing with
+       bcs passives in the crossing study of step 8.
+   * - 6
+     - Reset switch weakest when cold
+     - With both terminals of the transmission gate at 0.6 V and 1.14 V of
+       supply, both devices sit near threshold and weaken as temperature
+       falls. A gate sized at ss and 85 C has a time constant of 21 to 120 ns
+       at ss and -20 C, the reset ends 0.6 to 28 mV above VRST, and the rate
+       rises by 1 % to far past the limit.
+     - medium
+     - The gate sized at ss, 1.14 V and -20 C with wcs capacitors and a
+       factor of two on its time constant, and its charge injection checked
+       at ff. The shortest benches are run at the crossings on the schematic
+       before layout.
+     - ``spike_rate.reset_residual_mv`` held by a ``[[goal]]``, and
+       ``spike_rate`` at 150 mV at the ss, 1.14 V, -20 C crossing. The
+       schematic runs at the crossings come in step 3, the goal in step 4
+       and the run after extraction in step 8.
+   * - 7
+     - Offset budget does not close
+     - A StrongARM has a gain of only about 2 before it latches, so a 1 um /
+       0.13 um latch pair adds 7.6 mV at the input and the total sigma is 7.9
+       mV. With 40 fixed samples the 3-sigma row fails in 43 % of runs at a
+       true sigma of 3.8 mV and in 18 % at 3.5 mV, and a 10-sample search is
+       consistent with a true sigma of 6.6 mV.
+     - medium
+     - The preamplifier of finding 2 with a gain of 5 or more. The target is
+       a sigma of 3.0 mV or less and a mean within 1 mV, and both offset rows
+       are scored on the 40 fixed seeds for every candidate that reaches the
+       transient stage.
+     - The ``offset`` bench with 40 samples on the schematic before layout,
+       in step 3. A kokif test in step 2 must score as infeasible a set of
+       recorded offsets whose first 10 give a sigma under 4 mV but whose 40
+       fail the 3-sigma row.
+   * - 8
+     - Unbalanced-pair fault crashes instead of failing
+     - A quarter-width input device needs four times the current density,
+       which moves its gate voltage by about 0.2 V. A trim search over a
+       window of tens of millivolts finds no trip point, and sign-off counts
+       the crashed run as no catch.
+     - medium
+     - The trim search spans the supply and prints a clipped offset instead
+       of failing.
+     - The unbalanced-pair ``[[fault]]`` run in CI, added in step 6.
+   * - 9
+     - Scoring cannot run the detector
+     - Every detector row is a stretch row, so no row is binding,
+       ``single_pulse_silent`` has a zero limit that the margin divides by,
+       and the 0/1 flags give the search no slope. Scoring would either raise
+       or call a detector that never fires feasible.
+     - medium
+     - ``block.toml`` names the search rows and gives a scale for each zero
+       limit. The detector benches print continuous margins beside the
+       flags.
+     - A pytest in step 2 that scores the detector specification from
+       recorded figures, with the flags in both orders, a value exactly at
+       the zero limit and one just past it. A block with no search row must
+       fail with a clear message.
+   * - 10
+     - Parallel search repeats trials and loses them on a kill
+     - Eight workers seeded alike propose the same start-up sizings, and ten
+       start-up slots hold about two distinct ones. A killed worker leaves
+       its trial running in the journal, the report never names it, and a
+       resume replays the start-up sequence.
+     - medium
+     - A sampler seed per worker from the study seed and the worker number,
+       constant_liar with more than one worker, stale running trials marked
+       failed and queued again, and a budget counted in finished trials.
+     - A pytest in step 5 with an analytic objective and two workers. It
+       must find no repeated parameters in the first ten trials, and after a
+       worker is killed and the study resumed, no running trial and a total
+       equal to the budget.
+   * - 11
+     - Mirror lengths beyond the model's range
+     - The plan asked for mirrors of 10 um or longer, but the kit's lv model
+       is fitted for L from 0.13 to 10 um. The output resistance that
+       findings 1 and 5 rely on would be extrapolated.
+     - medium
+     - L at most 10 um. Longer devices are series stacks, drawn alike in the
+       schematic and the layout.
+     - ``tests/test_lengths.py`` holds every MOS L in
+       ``blocks/modulator/sizing.toml`` and in ``cells/*.spice`` to 10 um or
+       less, with a case just past the limit and a garbled file that must
+       fail.
+
+Later changes
+-------------
+
+When you change the architecture, the change goes through the same review
+before design work on it starts. Its findings are added to this table with
+their failing case, fix and covering test.

@@ -1,0 +1,39 @@
+# kokif
+
+Kokif sizes the low-rate front end of an impulse-radio sensor node on IHP SG13G2 at 1.2 V and carries each sized block through layout, extraction and sign-off. It renders Jinja2 netlists from a block's sizing, runs batch ngspice at the tt, ss and ff corners, and scores every row of the specification by the worst of the three. The first block is the integrate-and-fire modulator, and the wake-up energy detector comes next.
+
+The same `blocks/NAME/sizing.toml` feeds the schematic (`kokif render`) and the KLayout generator in `layout/`, so device sizes agree by construction and LVS checks the drawing.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make check` | builds every netlist and layout from source, extracts it with klayout-pex, runs the tests and runs `signoff run signoff/modulator.toml` whole |
+| `make test` | runs the pytest suite |
+
+Both create the virtual environments on first use: `.venv` (Python 3.11, kokif and pytest) and `.venv-pex` (Python 3.12, klayout-pex). `.ci/run` calls `make test` and then `make check`, with a hard limit of 60 minutes.
+
+Other targets that you can use while working:
+
+| Target | Output |
+|---|---|
+| `make netlists` | `build/cells/*.spice`, rendered from the sizing |
+| `make cells` | refreshes the committed `cells/*.spice` from those |
+| `make layout` | `build/gds/*.gds` |
+| `make extract` | `build/pex/*.spice` |
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the design machines and tested apart from this project. It runs the kit's DRC and LVS, the extraction check and the hand-written benches in `benches/` at every corner of the specification, and prints a verdict as its last line. Only a last line of `SIGNOFF PASS` means that a block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell and fault that is not met or not built yet, with its reason.
+
+The specification is `signoff/modulator.limits.toml`, a locked copy that the project never edits.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 with the kit's OSDI models | every simulation |
+| KLayout 0.30 with the kit's SG13_dev PCells | layout |
+| klayout-pex (`kpex`, 2.5D engine) | parasitic extraction |
+| `signoff` | DRC, LVS, extraction check, benches at every corner |
+| Python 3.11 with Jinja2 and pytest | kokif and its tests |
