@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import render, sizing
+from . import block as block_file, evaluate, ngspice, pdk, render, score, sizing, table
 
 
 def _render(args):
@@ -21,6 +21,20 @@ def _render(args):
     return 0
 
 
+def _evaluate(args):
+    block = block_file.load(Path("blocks") / args.block)
+    sizing_path = Path(args.sizing) if args.sizing else block.sizing
+    tables = sizing.read(sizing_path)
+    print(f"kokif: evaluating {block.name} with {sizing_path} at {', '.join(corner.name for corner in block.spec.corners)}")
+    runs, outcomes = evaluate.evaluate(block, tables, Path(args.folder) / block.name, args.jobs)
+    bounds = {bound.name for bound in block.bounds()}
+    chosen = score.feasible([outcome for outcome in outcomes if outcome.bound.name in bounds and outcome.bound.kind in ("row", "target")])
+    print(table.text(outcomes, chosen))
+    if args.json:
+        Path(args.json).write_text(table.as_json(outcomes, chosen) + "\n")
+    return 0 if chosen else 3
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kokif")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -30,10 +44,17 @@ def main(argv=None):
     command.add_argument("--sizing")
     command.add_argument("--out", default="cells")
     command.set_defaults(run=_render)
+    command = commands.add_parser("evaluate", help="run a block's benches at every corner and score its rows")
+    command.add_argument("block")
+    command.add_argument("--sizing")
+    command.add_argument("--folder", default="build/kokif/evaluate")
+    command.add_argument("--jobs", type=int, default=evaluate.default_jobs())
+    command.add_argument("--json")
+    command.set_defaults(run=_evaluate)
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (sizing.SizingError, OSError) as error:
+    except (sizing.SizingError, block_file.BlockError, pdk.PdkError, ngspice.RunError, OSError) as error:
         print(f"kokif: {error}", file=sys.stderr)
         return 1
 

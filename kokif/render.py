@@ -18,10 +18,17 @@ def environment(folder):
     return env
 
 
+def cell_text(block_folder, tables, cell, generated, where="sizing"):
+    """Render one cell template of a block from sizing tables."""
+    found = sizing_file.devices(tables, cell, where)
+    template = environment(Path(block_folder) / "templates").get_template(f"{cell}.spice.j2")
+    return template.render(d=found, sizing=tables.get(cell, {}), generated=generated)
+
+
 def render_cell(block_folder, sizing_path, cell, generated):
-    """Render one cell template of a block with the devices of its sizing."""
-    block_folder, sizing_path = Path(block_folder), Path(sizing_path)
-    sizing = sizing_file.read(sizing_path)
-    found = sizing_file.devices(sizing, cell, str(sizing_path))
-    template = environment(block_folder / "templates").get_template(f"{cell}.spice.j2")
-    return template.render(d=found, sizing=sizing.get(cell, {}), generated=generated)
+    """Render one cell template of a block with the devices of its sizing file."""
+    return cell_text(block_folder, sizing_file.read(sizing_path), cell, generated, str(sizing_path))
+
+
+def bench_text(block_folder, template, **values):
+    return environment(Path(block_folder) / "templates").get_template(template).render(**values)

@@ -1,0 +1,96 @@
+"""Candidate evaluation over corners"""
+
+import concurrent.futures
+import math
+import os
+import shutil
+from pathlib import Path
+
+from . import ngspice, pdk, render, score, sizing as sizing_file
+
+
+def _point_values(point):
+    return {name: value for name, value in point}
+
+
+def _folder_name(corner, bench, point, seed):
+    parts = [corner, bench] + [f"{name}_{value}" for name, value in point] + ([f"sample{seed}"] if seed else [])
+    return "-".join(parts)
+
+
+def plan(block, stages=None):
+    """Every (corner, bench, point, seed) that the block's bounds need, in the order of their stages."""
+    wanted = {}
+    for bound in block.rows() + block.targets:
+        if bound.bench not in block.benches:
+            continue
+        bench = block.benches[bound.bench]
+        if stages is not None and bench.stage not in stages:
+            continue
+        seeds = range(1, score.samples_of(bound) + 1) if score.samples_of(bound) else [0]
+        for corner in score.corners_of(bound, block.spec):
+            for point in score.points_of(bound):
+                for seed in seeds:
+                    wanted[(corner, bound.bench, point, seed)] = bench.stage
+    return sorted(wanted, key=lambda key: (wanted[key], key[1], key[0], key[2], key[3]))
+
+
+def deck(block, tables, corner_name, bench_name, point, seed):
+    corner = block.spec.corner(corner_name)
+    bench = block.benches[bench_name]
+    stamp = "rendered by kokif evaluate"
+    cells = "\n".join(render.cell_text(block.folder, tables, cell, stamp) for cell in bench.cells)
+    return render.bench_text(block.folder, bench.template, header=pdk.header(corner, block.spec.kit, mismatch=bool(seed)),
+                             cells=cells, sizing=tables, point=_point_values(point), seed=seed, corner=corner)
+
+
+def _run_one(text, folder, wanted, kit):
+    try:
+        return score.Run(ngspice.run(text, folder, wanted, kit))
+    except ngspice.RunError as error:
+        return score.Run(error=str(error))
+    except pdk.PdkError as error:
+        return score.Run(error=str(error))
+
+
+def run(block, tables, folder, jobs=1, stages=None, echo=print):
+    """Render and run every bench run that the block needs; a failed run is kept with its reason."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    pdk.check_kit(block.spec.kit)
+    ngspice.executable()
+    keys = plan(block, stages)
+    runs = {}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {}
+        for key in keys:
+            text = deck(block, tables, *key)
+            wanted = block.benches[key[1]].figures
+            futures[pool.submit(_run_one, text, folder / _folder_name(*key), wanted, block.spec.kit)] = key
+        for done in concurrent.futures.as_completed(futures):
+            key = futures[done]
+            runs[key] = done.result()
+            state = f"failed: {runs[key].error}" if runs[key].error else "done"
+            echo(f"kokif: {_folder_name(*key)} {state}")
+    return runs
+
+
+def evaluate(block, tables, folder, jobs=1, echo=print):
+    """Runs and outcomes of every row and target; rows whose bench the block lacks are violations that say so."""
+    runs = run(block, tables, folder, jobs, echo=echo)
+    outcomes = score.score(block.rows() + block.targets, runs, block.spec)
+    for outcome in outcomes:
+        if outcome.bound.bench not in block.benches:
+            outcome.values = [score.Value(outcome.bound.name, "", (), None, -math.inf, f"the block has no bench {outcome.bound.bench} yet")]
+    return runs, outcomes
+
+
+def read_sizing(path):
+    tables = sizing_file.read(path)
+    return tables
+
+
+def default_jobs():
+    return max(1, min(3, os.cpu_count() or 1))

@@ -1,0 +1,2 @@
+* Placeholder bench of the detector case; the scoring tests never run it
+.end

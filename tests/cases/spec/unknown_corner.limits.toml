@@ -1,0 +1,15 @@
+# Limits whose row names a corner that is not defined
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[spec]]
+name = "ota_supply_current"
+figure = "ota_dc.supply_na"
+max = 250
+corners = ["slow"]

@@ -1,0 +1,14 @@
+# Limits with a misspelt key
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[spec]]
+name = "ota_supply_current"
+figure = "ota_dc.supply_na"
+maximum = 250
