@@ -8,6 +8,8 @@ from pathlib import Path
 
 from . import ngspice, pdk, render, score, sizing as sizing_file
 
+LAYOUT_FIGURES = ("area_um2", "width_um", "height_um")
+
 
 def _point_values(point):
     return {name: value for name, value in point}
@@ -83,7 +85,9 @@ def evaluate(block, tables, folder, jobs=1, echo=print):
     outcomes = score.score(block.rows() + block.targets, runs, block.spec)
     for outcome in outcomes:
         if outcome.bound.bench not in block.benches:
-            outcome.values = [score.Value(outcome.bound.name, "", (), None, -math.inf, f"the block has no bench {outcome.bound.bench} yet")]
+            note = ("a layout figure, which kokif does not measure" if outcome.bound.value_name in LAYOUT_FIGURES
+                    else f"the block has no bench {outcome.bound.bench} yet")
+            outcome.values = [score.Value(outcome.bound.name, "", (), None, -math.inf, note)]
     return runs, outcomes
 
 

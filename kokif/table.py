@@ -37,6 +37,8 @@ def text(outcomes, feasible):
     for row in rows(outcomes):
         margin = "-" if row["margin"] is None else f"{row['margin']:.3f}"
         status = "met" if row["met"] else "MISSED"
+        if row["worst"] is None and row["note"].startswith(("the block has no bench", "a layout figure")):
+            status = "not scored"
         if row["note"]:
             status += f" ({row['note']})"
         lines.append(f"{row['name']:28} {row['kind']:8} {_number(row['worst']):>10} {row['corner'] or '-':6} {row['at']:10} {margin:>8}  {status}")
