@@ -22,6 +22,12 @@ Other targets that you can use while working:
 | `make layout` | `build/gds/*.gds` |
 | `make extract` | `build/pex/*.spice` |
 
+## Scoring a sizing
+
+`kokif evaluate modulator` renders the block's cells from `blocks/modulator/sizing.toml` (or the file given with `--sizing`), runs kokif's own benches from `blocks/modulator/templates/` at tt, ss and ff in batch ngspice, and prints every row of the specification with its worst value, the corner that bound it and its margin. A failed run or a missing figure counts as a missed row, never as a zero. The command exits with 0 when every search row and design target of `blocks/modulator/block.toml` is met, and with 3 when one is missed. `--json FILE` writes the same table as JSON.
+
+A row's margin is its distance from the nearer limit divided by the limit's size, or by the scale that `block.toml` gives (a limit of zero needs one). Rows with `samples` are scored at tt on that many fixed seeds, with the row's statistic.
+
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the design machines and tested apart from this project. It runs the kit's DRC and LVS, the extraction check and the hand-written benches in `benches/` at every corner of the specification, and prints a verdict as its last line. Only a last line of `SIGNOFF PASS` means that a block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell and fault that is not met or not built yet, with its reason.
