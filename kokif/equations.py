@@ -15,7 +15,7 @@ CHARGE = 1.602176634e-19
 ZERO_CELSIUS = 273.15
 SWEEP_MV = (-150, 150, 5)
 
-# R3-CMC parameters that the chain formula leaves out; the model card must not set them
+# Refuse a model card that sets any of these, because the chain formula leaves them out
 UNMODELLED = ("nwxw", "wexw", "fdxwinf", "xlw", "rcw", "tc1w", "tc2w", "tc1l", "tc2l", "tc1wl", "tc2wl")
 
 
@@ -76,11 +76,15 @@ def spike_rate(gm, vin, cmem, vref):
 
 @dataclass(frozen=True)
 class Pair:
-    """Source-degenerated pair in weak inversion, tail current per side and RDEG between the sources."""
+    """Source-degenerated pair in weak inversion, tail current per side and RDEG between the sources.
+
+    thermal, when given, stands in for kT/q in every term.
+    """
     current: float
     rdeg: float
     n: float
     temperature: float
+    thermal: float | None = None
 
     def __post_init__(self):
         _positive(self.current, "tail current I0")
@@ -88,10 +92,12 @@ class Pair:
             raise EquationError(f"RDEG must not be negative, not {self.rdeg:g}")
         _positive(self.n, "slope factor n")
         _positive(self.temperature, "temperature")
+        if self.thermal is not None:
+            _positive(self.thermal, "thermal term")
 
     @property
     def ut(self):
-        return thermal_voltage(self.temperature)
+        return thermal_voltage(self.temperature) if self.thermal is None else self.thermal
 
     @property
     def drop(self):
@@ -185,6 +191,7 @@ def _assignments(statement):
 def _block(statements, opener, name, where):
     """Statements of one named .subckt or .lib section."""
     closer = {".subckt": ".ends", ".lib": ".endl"}[opener]
+    name = name.lower()
     inside = None
     for statement in statements:
         words = statement.split()
@@ -202,7 +209,7 @@ def _block(statements, opener, name, where):
 
 OPERATORS = {
     ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
-    ast.Pow: operator.pow, ast.USub: operator.neg, ast.UAdd: operator.pos,
+    ast.USub: operator.neg, ast.UAdd: operator.pos,
     ast.Gt: operator.gt, ast.GtE: operator.ge, ast.Lt: operator.lt, ast.LtE: operator.le,
 }
 
@@ -309,6 +316,7 @@ def rhigh_chain(corner, width_um, length_um, count=1, kit=pdk.KIT):
             raise EquationError(f"{library}: model {model_name} sets {name}, which this formula leaves out")
 
     # Evaluate the effective geometry
+    # R3-CMC adds the card's xw to the width that the subcircuit has already narrowed, so both offsets count
     contacts = [device_value("c1", 1.0), device_value("c2", 1.0)]
     multiplier = device_value("m", 1.0)
     ends = sum(contact > 0 for contact in contacts)
@@ -318,7 +326,7 @@ def rhigh_chain(corner, width_um, length_um, count=1, kit=pdk.KIT):
         raise EquationError(f"{library}: rhigh w={width_um:g}u l={length_um:g}u has no effective width or length")
 
     # Scale body and contacts to the corner temperature
-    tnom = card_value("tnom") if "tnom" in card else _default_tnom(models.parents[2], model_type)
+    tnom = card_value("tnom") if "tnom" in card else _default_tnom(pdk.kit_folder(kit), model_type)
     delta = corner.temp - tnom
     body_factor = 1 + delta * (card_value("tc1", 0.0) + delta * card_value("tc2", 0.0))
     end_factor = 1 + delta * (card_value("tc1rc", 0.0) + delta * card_value("tc2rc", 0.0))
@@ -326,3 +334,178 @@ def rhigh_chain(corner, width_um, length_um, count=1, kit=pdk.KIT):
     contact_ohms = card_value("rc", 0.0)
     end_ohms = sum(contact_ohms / number for number in contacts if number > 0) * end_factor if contact_ohms > 0 else 0.0
     return count * (body_ohms + end_ohms) / multiplier
+
+
+# Pair operating point from the kit model
+
+COMMON_MODE_V = 0.6
+DRAIN_V = 0.8
+STEP_V = 1e-3
+
+
+@dataclass(frozen=True)
+class PairFit:
+    """One half of the pair at zero input: tail current, source voltage and small-signal conductances."""
+    current: float
+    source: float
+    gm: float
+    gms: float
+    tail_gds: float
+
+    @property
+    def n(self):
+        return self.gms / self.gm
+
+    @property
+    def thermal(self):
+        return self.current / self.gms
+
+
+@dataclass(frozen=True)
+class PairSizing:
+    input: sizing_file.Device
+    tail: sizing_file.Device
+    rdeg: sizing_file.Device
+    current: float
+
+
+def pair_sizing(path):
+    """Input device, tail, degeneration chain and bias current of the OTA in a sizing file."""
+    tables = sizing_file.read(path)
+    found = sizing_file.devices(tables, "ota", str(path))
+    for role, kind in (("input", "nmos"), ("tail", "nmos"), ("rdeg", "rhigh")):
+        if role not in found or found[role].type != kind:
+            raise EquationError(f"{path}: ota.devices.{role} must be an {kind}")
+    if found["rdeg"].ng != 1:
+        raise EquationError(f"{path}: ota.devices.rdeg must have ng = 1")
+    bias = tables["ota"].get("ibias_na")
+    if isinstance(bias, bool) or not isinstance(bias, (int, float)) or not bias > 0:
+        raise EquationError(f"{path}: ota.ibias_na must be a positive number, not {bias!r}")
+    return PairSizing(found["input"], found["tail"], found["rdeg"], bias * 1e-9)
+
+
+def _mos(name, drain, gate, source, device):
+    return (f"X{name} {drain} {gate} {source} 0 sg13_lv_nmos "
+            f"w={device.w:g}u l={device.l:g}u ng={device.ng}")
+
+
+def pair_fit(corner, folder, sized, common_mode=COMMON_MODE_V, drain=DRAIN_V, kit=pdk.KIT):
+    """DC fit of the kit model at the operating point of one half of the OTA's pair at zero input."""
+    for device in (sized.input, sized.tail):
+        if device.type != "nmos" or device.stack != 1:
+            raise EquationError(f"pair fit needs a single nmos as {device.role}, "
+                                f"not {device.type} with stack {device.stack}")
+    current = _positive(sized.current, "bias current")
+    common_mode = _real(common_mode, "common-mode voltage")
+    drain = _real(drain, "drain voltage")
+
+    # Build the half circuit and a copy with every terminal held
+    # The copy is held at the half circuit's own source and bias voltages, so that each step below moves
+    # one terminal only
+    deck = "\n".join([
+        "* Operating point of the OTA pair",
+        pdk.header(corner, kit),
+        f"VDD vdd 0 {corner.vdd:g}",
+        f"IBIAS vdd bias {current:.6e}",
+        _mos("MB", "bias", "bias", "0", sized.tail),
+        _mos("MT", "source", "bias", "0", sized.tail),
+        f"VG gate 0 {common_mode:g}",
+        f"VD drain 0 {drain:g}",
+        _mos("M", "drain", "gate", "source", sized.input),
+        "VBH bias_held 0 0",
+        "VSH source_set 0 0",
+        "VSTEP source_held source_set 0",
+        f"VGH gate_held 0 {common_mode:g}",
+        f"VDH drain_held 0 {drain:g}",
+        _mos("MH", "drain_held", "gate_held", "source_held", sized.input),
+        "VTA source_held tail_held 0",
+        _mos("MTH", "tail_held", "bias_held", "0", sized.tail),
+        "* Tighten the tolerances, because a 1 mV step moves the current by only about 3 %",
+        "* and the default reltol leaves an error near 1e-5 of it in every point",
+        ".options reltol=1e-6 abstol=1e-15 vntol=1e-9",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+        "",
+        "* solve the operating point",
+        "op",
+        "let source_voltage = v(source)",
+        "let bias_voltage = v(bias)",
+        "let drain_current = -i(vd)",
+        "print source_voltage",
+        "print drain_current",
+        "alter VSH dc = source_voltage",
+        "alter VBH dc = bias_voltage",
+        "",
+        "* step the gate",
+        f"dc VGH {common_mode - STEP_V:.6f} {common_mode + STEP_V:.6f} {STEP_V:g}",
+        f"let gate_gm = (i(vdh)[0] - i(vdh)[2]) / {2 * STEP_V:g}",
+        "let held_current = -i(vdh)[1]",
+        "print gate_gm",
+        "print held_current",
+        "",
+        "* step the source and the tail drain together",
+        f"dc VSTEP {-STEP_V:g} {STEP_V:g} {STEP_V:g}",
+        f"let source_gms = (i(vdh)[2] - i(vdh)[0]) / {2 * STEP_V:g}",
+        f"let tail_gds = (i(vta)[2] - i(vta)[0]) / {2 * STEP_V:g}",
+        "print source_gms",
+        "print tail_gds",
+        ".endc",
+        ".end",
+        "",
+    ])
+    print(f"pair fit {corner.name}: input w={sized.input.w:g}u l={sized.input.l:g}u, "
+          f"tail w={sized.tail.w:g}u l={sized.tail.l:g}u, IBIAS={current * 1e9:g} nA, in {folder}")
+    names = ["source_voltage", "drain_current", "held_current", "gate_gm", "source_gms", "tail_gds"]
+    figures = ngspice.run(deck, folder, names, kit)
+    if any(len(values) != 1 for values in figures.values()):
+        raise EquationError(f"pair fit {corner.name}: expected one value of each figure, got {figures}")
+    value = {name: values[0] for name, values in figures.items()}
+
+    # Check the fit
+    for name in ("drain_current", "gate_gm", "source_gms", "tail_gds"):
+        if value[name] <= 0:
+            raise EquationError(f"pair fit {corner.name}: {name} is {value[name]:g}, not positive")
+    if not math.isclose(value["held_current"], value["drain_current"], rel_tol=1e-3):
+        raise EquationError(f"pair fit {corner.name}: the held copy carries {value['held_current']:g} A, "
+                            f"not the {value['drain_current']:g} A of the half circuit")
+    if not 0 < value["source_voltage"] < common_mode:
+        raise EquationError(f"pair fit {corner.name}: source at {value['source_voltage']:g} V lies outside "
+                            f"0..{common_mode:g} V")
+    fit = PairFit(value["drain_current"], value["source_voltage"], value["gate_gm"], value["source_gms"],
+                  value["tail_gds"])
+    print(f"pair fit {corner.name}: I0={fit.current * 1e9:.3f} nA, VS={fit.source:.4f} V, "
+          f"gm={fit.gm * 1e9:.2f} nS, gms={fit.gms * 1e9:.2f} nS, gds_t={fit.tail_gds * 1e9:.3f} nS, "
+          f"n={fit.n:.4f}, ID/gms={fit.thermal * 1e3:.3f} mV")
+    return fit
+
+
+def fitted_pair(fit, rdeg, temperature):
+    """Pair with its current, n, thermal term and RDEG taken from a fit."""
+    if _real(rdeg, "RDEG") < 0:
+        raise EquationError(f"RDEG must not be negative, not {rdeg:g}")
+
+    # Take I0 from the fit because each tail sits at the source voltage while MB sits at its own gate
+    # voltage, so the tails carry more than IBIAS
+    current = fit.current
+
+    # Take n as gms/gm and kT/q as ID/gms, because the input device is not in deep weak inversion and
+    # the general Gm0 = gm/(1 + gms*RDEG/2) only takes the form of Pair.gm0 with these two
+    n = fit.n
+    thermal = fit.thermal
+
+    # Shunt RDEG with 2/gds_t, because in the differential half circuit each tail's output conductance
+    # sits across RDEG/2
+    shunted = rdeg * 2 / (2 + rdeg * fit.tail_gds)
+
+    return Pair(current, shunted, n, temperature, thermal)
+
+
+# Pair of the modulator's OTA
+
+def pair_at(corner, sizing_path, folder, kit=pdk.KIT):
+    """Fit and pair of the OTA at a corner, with RDEG from the rhigh chain."""
+    sized = pair_sizing(sizing_path)
+    rdeg = rhigh_chain(corner, sized.rdeg.w, sized.rdeg.l, sized.rdeg.stack, kit)
+    fit = pair_fit(corner, folder, sized, kit=kit)
+    return fit, fitted_pair(fit, rdeg, kelvin(corner.temp))
