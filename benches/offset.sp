@@ -1,0 +1,49 @@
+* Comparator input offset by a trim search on VMEM over the whole supply
+.include ../cells/comparator.spice
+
+.param vdd=1.2
+.param vth=0.665 ibias=25n
+
+VDD vddd 0 {vdd}
+IBIAS vddd nbias {ibias}
+XMB nbias nbias 0 0 sg13_lv_nmos w=1u l=10u
+VTH vth 0 {vth}
+VMEM vmem 0 {vth}
+VCLK clk 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
+XDUT vddd 0 vmem vth clk outp outn nbias comparator
+COP outp 0 5f
+CON outn 0 5f
+
+.control
+set num_threads=1
+* keep the search state in the constant plot, which every later analysis can see
+let supply = 0
+let threshold = 0
+let low = 0
+let high = 0
+let middle = 0
+let step = 0
+tran 1n 2n
+let supply = v(vddd)[0]
+let threshold = v(vth)[0]
+let high = supply
+* bisect until the bracket is under 50 uV, which takes 15 steps over the supply
+while step < 15
+  let middle = 0.5 * (low + high)
+  alter VMEM dc = $&middle
+  tran 50p 160n 0 1n
+  meas tran outn_late find v(outn) at=158n
+  meas tran outp_late find v(outp) at=158n
+  if outn_late < outp_late
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+* a trip point against either rail means the offset is at least that large, so it is clipped there
+let offset_mv = 1000 * (0.5 * (low + high) - threshold)
+print offset_mv
+.endc
+
+.end

@@ -1,0 +1,33 @@
+{#- Comparator schematic template -#}
+{%- macro mos(name, d, g, s, b, dev) -%}
+{%- set model = "sg13_lv_" ~ dev.type -%}
+{%- for i in range(dev.stack) -%}
+{%- set top = d if i == 0 else name ~ "_" ~ i -%}
+{%- set bottom = s if i == dev.stack - 1 else name ~ "_" ~ (i + 1) -%}
+X{{ name }}{{ "_" ~ (i + 1) if dev.stack > 1 else "" }} {{ top }} {{ g }} {{ bottom }} {{ b }} {{ model }} w={{ um(dev.w) }} l={{ um(dev.l) }} ng={{ dev.ng }}
+{% endfor -%}
+{%- endmacro -%}
+* Preamplifier and StrongARM latch
+* {{ generated }}
+.subckt comparator VDDD VSS INP INN CLK OUTP OUTN NBIAS
+* preamplifier, biased from the OTA reference
+{{ mos("MT", "TAIL", "NBIAS", "VSS", "VSS", d.pre_tail) -}}
+{{ mos("M1", "PN", "INP", "TAIL", "VSS", d.pre_input) -}}
+{{ mos("M2", "PP", "INN", "TAIL", "VSS", d.pre_input) -}}
+{{ mos("ML1", "PN", "PN", "VDDD", "VDDD", d.pre_diode) -}}
+{{ mos("ML2", "PP", "PP", "VDDD", "VDDD", d.pre_diode) -}}
+{{ mos("MX1", "PN", "PP", "VDDD", "VDDD", d.pre_cross) -}}
+{{ mos("MX2", "PP", "PN", "VDDD", "VDDD", d.pre_cross) -}}
+* StrongARM latch
+{{ mos("MS0", "LT", "CLK", "VSS", "VSS", d.latch_tail) -}}
+{{ mos("MS1", "LN", "PP", "LT", "VSS", d.latch_input) -}}
+{{ mos("MS2", "LP", "PN", "LT", "VSS", d.latch_input) -}}
+{{ mos("MS3", "OUTN", "OUTP", "LN", "VSS", d.latch_nmos) -}}
+{{ mos("MS4", "OUTP", "OUTN", "LP", "VSS", d.latch_nmos) -}}
+{{ mos("MS5", "OUTN", "OUTP", "VDDD", "VDDD", d.latch_pmos) -}}
+{{ mos("MS6", "OUTP", "OUTN", "VDDD", "VDDD", d.latch_pmos) -}}
+{{ mos("MR1", "OUTN", "CLK", "VDDD", "VDDD", d.latch_reset) -}}
+{{ mos("MR2", "OUTP", "CLK", "VDDD", "VDDD", d.latch_reset) -}}
+{{ mos("MR3", "LN", "CLK", "VDDD", "VDDD", d.latch_reset) -}}
+{{ mos("MR4", "LP", "CLK", "VDDD", "VDDD", d.latch_reset) -}}
+.ends comparator
