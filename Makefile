@@ -9,7 +9,8 @@ export KLAYOUT_PATH
 
 SIZING := blocks/modulator/sizing.toml
 TEMPLATES := $(wildcard blocks/modulator/templates/*.j2)
-CELLS := ota
+CELLS := ota comparator
+DRAWN := ota
 
 .PHONY: all venvs netlists cells layout extract test signoff check clean
 
@@ -35,13 +36,13 @@ build/gds/%.gds: layout/%.py layout/sg13.py $(SIZING)
 	@mkdir -p build/gds
 	klayout -zz -r layout/$*.py -rd sizing=$(SIZING) -rd out=$@
 
-layout: $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
+layout: $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
 
 # Extract parasitics
 build/pex/%.spice: build/gds/%.gds cells/%.spice
 	bash scripts/extract.sh $*
 
-extract: $(addprefix build/pex/,$(addsuffix .spice,$(CELLS)))
+extract: $(addprefix build/pex/,$(addsuffix .spice,$(DRAWN)))
 
 test: $(PYTEST) netlists
 	$(PYTEST) -v tests
