@@ -11,7 +11,7 @@ TOP_KEYS = {"spec", "cells", "sizing", "parameter", "bench", "search", "target"}
 PARAMETER_KEYS = {"path", "min", "max", "log", "step"}
 BENCH_KEYS = {"name", "template", "stage", "cells", "figures", "samples"}
 SEARCH_KEYS = {"row", "scale"}
-TARGET_KEYS = {"name", "figure", "min", "max", "scale", "about"}
+TARGET_KEYS = {"name", "figure", "min", "max", "scale", "about", "samples", "statistic"}
 
 
 class BlockError(Exception):
@@ -193,7 +193,13 @@ def load(folder, root="."):
         low, high = _real(table, "min", label, False), _real(table, "max", label, False)
         if low is None and high is None:
             raise BlockError(f"{label} ({name}): the target has neither min nor max")
-        targets.append(Bound(name, figure, low, high, _scale(table, f"{label} ({name})", low, high), "target"))
+        samples, statistic = table.get("samples", 0), table.get("statistic")
+        if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0:
+            raise BlockError(f"{label} ({name}): samples must be a whole number")
+        if (statistic is None) != (samples == 0) or statistic not in (None, *spec_file.STATISTICS):
+            raise BlockError(f"{label} ({name}): samples and a statistic ({', '.join(spec_file.STATISTICS)}) go together")
+        row = spec_file.Row(name, figure, low, high, samples=samples, statistic=statistic)
+        targets.append(Bound(name, figure, low, high, _scale(table, f"{label} ({name})", low, high), "target", row))
 
     for bound in search + targets:
         if bound.bench not in benches:

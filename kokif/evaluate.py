@@ -42,7 +42,7 @@ def deck(block, tables, corner_name, bench_name, point, seed):
     bench = block.benches[bench_name]
     stamp = "rendered by kokif evaluate"
     cells = "\n".join(render.cell_text(block.folder, tables, cell, stamp) for cell in bench.cells)
-    return render.bench_text(block.folder, bench.template, header=pdk.header(corner, block.spec.kit, mismatch=bool(seed)),
+    return render.bench_text(block.folder, bench.template, header=pdk.header(corner, block.spec.kit, seed=seed),
                              cells=cells, sizing=tables, point=_point_values(point), seed=seed, corner=corner)
 
 
@@ -79,9 +79,9 @@ def run(block, tables, folder, jobs=1, stages=None, echo=print):
     return runs
 
 
-def evaluate(block, tables, folder, jobs=1, echo=print):
+def evaluate(block, tables, folder, jobs=1, echo=print, stages=None):
     """Runs and outcomes of every row and target; rows whose bench the block lacks are violations that say so."""
-    runs = run(block, tables, folder, jobs, echo=echo)
+    runs = run(block, tables, folder, jobs, stages=stages, echo=echo)
     outcomes = score.score(block.rows() + block.targets, runs, block.spec)
     for outcome in outcomes:
         if outcome.bound.bench not in block.benches:

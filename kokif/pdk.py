@@ -43,9 +43,10 @@ def prepare(folder, name=KIT):
     return folder
 
 
-def header(corner, name=KIT, mismatch=False):
-    """Model and condition lines of one corner."""
+def header(corner, name=KIT, mismatch=False, seed=0):
+    """Model and condition lines of one corner; a seed draws one mismatch sample."""
     models = model_folder(name)
+    mismatch = mismatch or bool(seed)
     section = f"mos_{corner.process}" + ("_mismatch" if mismatch else "")
     return "\n".join([
         f"* corner {corner.name}",
@@ -54,4 +55,5 @@ def header(corner, name=KIT, mismatch=False):
         f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
+        *([f".option seed={seed}"] if seed else []),
     ]) + "\n"

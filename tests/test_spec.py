@@ -22,7 +22,8 @@ def test_modulator_limits_read():
 
 def test_modulator_block_read():
     found = block.load(ROOT / "blocks" / "modulator", ROOT)
-    assert [bound.name for bound in found.search] == ["ota_gm_linearity", "ota_supply_current"]
+    assert [bound.name for bound in found.search] == ["ota_gm_linearity", "ota_supply_current", "comparator_resolve_time",
+                                                      "comparator_offset_sigma", "comparator_offset_3sigma"]
     assert found.targets[0].max == 95
 
 
@@ -55,3 +56,21 @@ def test_block_with_unknown_row_fails(tmp_path):
     (tmp_path / "block.toml").write_text('spec = "signoff/modulator.limits.toml"\n[[search]]\nrow = "ota_noise"\n')
     with pytest.raises(block.BlockError, match="no row named"):
         block.load(tmp_path, ROOT)
+
+
+def test_target_samples_need_a_statistic(tmp_path):
+    (tmp_path / "templates").mkdir()
+    (tmp_path / "templates" / "offset.sp.j2").write_text("* empty\n")
+    (tmp_path / "block.toml").write_text(
+        'spec = "signoff/modulator.limits.toml"\ncells = ["comparator"]\n'
+        '[[bench]]\nname = "offset"\ntemplate = "offset.sp.j2"\nfigures = ["offset_mv"]\n'
+        '[[search]]\nrow = "comparator_offset_sigma"\n'
+        '[[target]]\nname = "aim"\nfigure = "offset.offset_mv"\nmax = 3.0\nsamples = 40\n')
+    with pytest.raises(block.BlockError, match="go together"):
+        block.load(tmp_path, ROOT)
+
+
+def test_modulator_targets_with_samples():
+    found = block.load(ROOT / "blocks" / "modulator", ROOT)
+    aim = next(bound for bound in found.targets if bound.name == "comparator_offset_sigma_aim")
+    assert (aim.row.samples, aim.row.statistic, aim.max) == (40, "sigma", 3.0)

@@ -1,0 +1,51 @@
+* kokif comparator at 100 MHz
+{{ header }}
+{{ cells }}
+.param vth=0.665 ibias={{ sizing.ota.ibias_na }}n
+
+Vsupply vddd 0 {vdd}
+Iref vddd nbias {ibias}
+Xreference nbias nbias 0 0 sg13_lv_nmos w=1u l=10u
+Vthreshold vth 0 {vth}
+Vmembrane vmem 0 pulse({vth + 1m} {vth - 1m} 10n 50p 50p 9.95n 20n)
+Vclock clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+Xcomparator vddd 0 vmem vth clk outp outn nbias comparator
+Cplus outp 0 5f
+Cminus outn 0 5f
+
+.control
+set num_threads=1
+tran 5p 125n 0 1n
+let level = 0.5 * v(vddd)[0]
+let worst = 0
+let misses = 0
+let cycle = 2
+* step through the edges at 25 ns to 115 ns; even cycles carry a positive overdrive
+while cycle < 12
+  let edge_time = 5n + 10n * cycle
+  let judged = edge_time + 4n
+  let winner = v(outn)
+  let split = v(outp) - v(outn)
+  if cycle % 2 = 1
+    let winner = v(outp)
+    let split = v(outn) - v(outp)
+  end
+  meas tran clock_edge when v(clk)=$&level rise=1 td=$&edge_time
+  meas tran parted when winner=$&level fall=1 td=$&edge_time
+  meas tran settled find split at=$&judged
+  let taken = parted - clock_edge
+  if settled < level
+    let misses = misses + 1
+  end
+  if taken > worst
+    let worst = taken
+  end
+  let cycle = cycle + 1
+end
+let resolve_ns = 1e9 * worst
+if misses > 0
+  let resolve_ns = 10
+end
+print resolve_ns
+.endc
+.end

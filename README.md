@@ -11,7 +11,7 @@ The same `blocks/NAME/sizing.toml` feeds the schematic (`kokif render`) and the 
 | `make check` | builds every netlist and layout from source, extracts it with klayout-pex, runs the tests and runs `signoff run signoff/modulator.toml` whole |
 | `make test` | runs the pytest suite |
 
-Both create the virtual environments on first use: `.venv` (Python 3.11, kokif and pytest) and `.venv-pex` (Python 3.12, klayout-pex). `.ci/run` calls `make test` and then `make check`, with a hard limit of 60 minutes.
+Both create the virtual environments on first use: `.venv` (Python 3.11, kokif and pytest) and `.venv-pex` (Python 3.12, klayout-pex). `.ci/run` calls `make test` and then builds and signs off as `make check` does, with a hard limit of 60 minutes.
 
 Other targets that you can use while working:
 
