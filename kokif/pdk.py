@@ -6,6 +6,8 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 DEFAULT_ROOT = "/opt/pdk"
+# Same as sign-off's [spice] options: the trapezoidal default stalled on the 25 nA bias node at clock edges
+OPTIONS = "method=gear reltol=1e-4"
 
 
 class PdkError(Exception):
@@ -55,5 +57,6 @@ def header(corner, name=KIT, mismatch=False, seed=0):
         f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
+        f".option {OPTIONS}",
         *([f".option seed={seed}"] if seed else []),
     ]) + "\n"
