@@ -1,0 +1,28 @@
+* Comparator preamplifier gain around the threshold
+.include ../cells/comparator.spice
+
+.param vdd=1.2
+.param vth=0.665 ibias=25n
+
+VDD vddd 0 {vdd}
+IBIAS vddd nbias {ibias}
+XMB nbias nbias 0 0 sg13_lv_nmos w=1u l=10u
+VTH vth 0 {vth}
+VMEM vmem 0 {vth}
+VCLK clk 0 0
+XDUT vddd 0 vmem vth clk outp outn nbias comparator
+
+.control
+set num_threads=1
+dc VMEM 0.663 0.667 0.0005
+let difference = v(xdut.pp) - v(xdut.pn)
+let slope = deriv(difference)
+let pre_gain = slope[4]
+print pre_gain
+let pre_cm_v = 0.5 * (v(xdut.pp)[4] + v(xdut.pn)[4])
+print pre_cm_v
+let pre_ua = -1e6 * i(VDD)[4]
+print pre_ua
+.endc
+
+.end
