@@ -9,8 +9,8 @@ export KLAYOUT_PATH
 
 SIZING := blocks/modulator/sizing.toml
 TEMPLATES := $(wildcard blocks/modulator/templates/*.j2)
-CELLS := ota comparator
-DRAWN := ota
+CELLS := ota comparator srlatch dff tgate
+DRAWN := ota comparator srlatch dff tgate
 
 .PHONY: all venvs netlists cells layout extract test signoff check clean
 

@@ -14,6 +14,7 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal4": (50, 0),
     "NWell": (31, 0),
+    "pSD": (14, 0),
     "prBoundary": (189, 0),
 }
 TEXT_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
@@ -325,3 +326,309 @@ class Chain:
                 drawing.vwire("Metal1", x, self.y, self.top + 0.3)
             else:
                 drawing.vwire("Metal1", x, self.y - 0.3, self.top)
+
+
+class Fingers(Chain):
+    """One MOS PCell with several gate fingers, described like a Chain of its fingers."""
+
+    def __init__(self, drawing, kind, width, length, fingers, x, y):
+        self.kind, self.width, self.x, self.y = kind, width / fingers, x, y
+        drawing.place(kind, {"w": um(width), "l": um(length), "ng": str(fingers)}, x, y)
+        pitch = length + 2 * GATE_OFFSET - DIFFUSION_END
+        self.terminals = [snap(x + TERMINAL_OFFSET + index * pitch) for index in range(fingers + 1)]
+        self.gates = [(snap(x + GATE_OFFSET + index * pitch), snap(x + GATE_OFFSET + index * pitch + length))
+                      for index in range(fingers)]
+        self.right = snap(x + fingers * pitch + DIFFUSION_END)
+
+
+# Gate contact for gates at the minimum pitch
+CONTACT_BAR = 0.36
+CONTACT_OFFSET = 0.37
+CONTACT_PAD = 0.32
+
+
+def gate_contact(drawing, chain, first, last, side):
+    """Joins gates first to last with a GatPoly bar and contacts it up to Metal2. Returns the contact.
+
+    The Metal1 pad is only as wide as the via's, so that contacts on neighbouring
+    gates 0.51 um apart keep their Metal1 spacing.
+    """
+    if side == "below":
+        low, y = chain.y - GATE_EXTENSION - CONTACT_BAR, snap(chain.y - CONTACT_OFFSET)
+    else:
+        low, y = chain.top + GATE_EXTENSION, snap(chain.top + CONTACT_OFFSET)
+    left, right = chain.gates[first][0], chain.gates[last][1]
+    drawing.box("GatPoly", left, low, right, low + CONTACT_BAR)
+    x = snap((left + right) / 2)
+    drawing.via(x, y, "GatPoly", "Metal2")
+    drawing.box("Metal1", x - PAD_HALF_WIDTH, y - CONTACT_PAD / 2, x + PAD_HALF_WIDTH, y + CONTACT_PAD / 2)
+    return x, y
+
+
+class FixedRouter(Router):
+    """A Router on which some nets take a chosen slot of their channel."""
+
+    def __init__(self, drawing):
+        super().__init__(drawing)
+        self.fixed = {}
+
+    def fix(self, channel, net, slot):
+        self.fixed[(channel, net)] = slot
+
+    def assign(self, channel):
+        # Offer the chosen tracks to the search as taken, but draw them as tracks
+        ties = self.ties
+        self.ties = dict(ties)
+        for (name, net), slot in self.fixed.items():
+            if name == channel:
+                self.ties[(name, net)] = self.slots[name][slot]
+        try:
+            return super().assign(channel)
+        finally:
+            self.ties = ties
+
+
+class Part:
+    def __init__(self, kind, x, width, nets, gates, lengths, fingers, well):
+        self.kind, self.x, self.width, self.nets, self.gates = kind, x, width, nets, gates
+        self.lengths, self.fingers, self.well = lengths, fingers, well
+        self.shape = None
+
+    @property
+    def height(self):
+        return self.width / self.fingers
+
+
+class Rows:
+    """A logic cell: NMOS and PMOS rows between three routing channels, in a substrate ring.
+
+    NMOS devices hang from one line and PMOS devices stand on one line, with their
+    gates contacted into channel B between them. Source/drain strips go to channel A
+    below the NMOS and channel C above the PMOS, except ground strips, which drop to
+    the ring in Metal1, and strips of a well's own net, which rise to its tap in
+    Metal1. Each well net gets an n-well and a tap strip over its PMOS devices.
+    Nets in more than one channel are joined by vertical trunks. With inside, a
+    trunk runs between the devices where it clears every other net's pin, and
+    otherwise right of the devices. The nets in right_trunks always run right of
+    the devices, in that order outwards, and those in left_trunks left of them.
+    Each channel is drawn first with a slot for every net, then again with only
+    the slots that the first routing used.
+    """
+
+    MARGIN = 0.8
+    TRUNK_GAP = 1.0
+    TRUNK_PITCH = 0.6
+    TAP = 1.0
+    WELL_MARGIN = 0.4
+
+    def __init__(self, name, ground="VSS", supply="VDDD"):
+        self.name, self.ground, self.supply = name, ground, supply
+        self.drawing = self.router = None
+        self.parts = []
+        self.fixed = {}
+
+    def fix(self, channel, net, slot):
+        self.fixed[(channel, net)] = slot
+
+    def nmos(self, x, width, nets, gates, lengths=None, length=None, fingers=1):
+        return self.add("nmos", x, width, nets, gates, lengths, length, fingers, None)
+
+    def pmos(self, x, width, nets, gates, lengths=None, length=None, fingers=1, well=None):
+        return self.add("pmos", x, width, nets, gates, lengths, length, fingers, well or self.supply)
+
+    def add(self, kind, x, width, nets, gates, lengths, length, fingers, well):
+        if lengths is None:
+            lengths = [length] * fingers
+        elif fingers != 1:
+            raise ValueError("a chain has one finger per device")
+        if len(nets) != len(lengths) + 1 or len(gates) != len(lengths):
+            raise ValueError(f"{kind} at {x}: {len(lengths)} gates need {len(lengths) + 1} strip nets")
+        part = Part(kind, x, width, nets, gates, lengths, fingers, well)
+        self.parts.append(part)
+        return part
+
+    def channel_nets(self):
+        """The nets of channels A, B and C, each in order of first use."""
+        found = {"A": {}, "B": {}, "C": {}}
+        for part in self.parts:
+            for net in part.gates:
+                found["B"][net] = True
+            for net in part.nets:
+                if net is None:
+                    continue
+                if part.kind == "nmos" and net != self.ground:
+                    found["A"][net] = True
+                if part.kind == "pmos" and net != part.well:
+                    found["C"][net] = True
+        for well in self.wells():
+            if well != self.supply and any(well in nets for nets in found.values()):
+                found["C"][well] = True
+        return {channel: list(nets) for channel, nets in found.items()}
+
+    def wells(self):
+        return list(dict.fromkeys(part.well for part in self.parts if part.kind == "pmos"))
+
+    def build(self, ports, sides=None, left_trunks=(), right_trunks=(), inside=True):
+        """Draws the cell and returns its ring and tracks."""
+        slots = {channel: max(len(found), 1) for channel, found in self.channel_nets().items()}
+        trunks = (left_trunks, right_trunks, inside)
+        ring, tracks = self.draw(ports, sides or {}, trunks, slots)
+
+        # Redraw with the slots that the first routing used, if that routes too
+        used = {channel: 1 + max([self.router.slots[channel].index(y) for (name, _), y in tracks.items()
+                                  if name == channel] or [0]) for channel in slots}
+        if used != slots:
+            first = self.drawing, self.router, ring, tracks
+            try:
+                ring, tracks = self.draw(ports, sides or {}, trunks, used)
+            except RuntimeError:
+                self.drawing, self.router, ring, tracks = first
+        return ring, tracks
+
+    def draw(self, ports, sides, trunks, slots):
+        left_trunks, right_trunks, inside = trunks
+        tap = self.TAP
+        drawing = self.drawing = Drawing(self.name)
+        router = self.router = FixedRouter(drawing)
+        for (channel, net), slot in self.fixed.items():
+            router.fix(channel, net, slot)
+        nets = self.channel_nets()
+        nmos = [part for part in self.parts if part.kind == "nmos"]
+        pmos = [part for part in self.parts if part.kind == "pmos"]
+
+        # Stack the channels and rows
+        pitch = Router.PITCH
+        a_bottom = tap + 0.4
+        a_top = snap(a_bottom + (slots["A"] - 1) * pitch)
+        n_top = snap(a_top + 0.5 + max(part.height for part in nmos))
+        b_bottom = snap(n_top + CONTACT_OFFSET + pitch)
+        b_top = snap(b_bottom + (slots["B"] - 1) * pitch)
+        p_bottom = snap(b_top + pitch + CONTACT_OFFSET)
+        c_bottom = snap(p_bottom + max(part.height for part in pmos) + 0.5)
+        c_top = snap(c_bottom + (slots["C"] - 1) * pitch)
+        tap_y = snap(c_top + 0.5)
+        height = tap_y + 2 * tap + 1.0
+
+        # Place the devices
+        x0 = tap + self.MARGIN
+        if left_trunks:
+            x0 = tap + self.TRUNK_GAP + 0.6 + (len(left_trunks) - 1) * self.TRUNK_PITCH + self.TRUNK_GAP
+        for part in self.parts:
+            x = snap(x0 + part.x)
+            y = snap(n_top - part.height) if part.kind == "nmos" else p_bottom
+            if part.fingers > 1:
+                part.shape = Fingers(drawing, part.kind, part.width, part.lengths[0], part.fingers, x, y)
+            else:
+                part.shape = Chain(drawing, part.kind, part.width, part.lengths, x, y)
+        right = max(part.shape.right for part in self.parts)
+
+        # Contact the gates, joining neighbours on one net
+        for part in self.parts:
+            side = "above" if part.kind == "nmos" else "below"
+            first = 0
+            for index in range(1, len(part.gates) + 1):
+                if index == len(part.gates) or part.gates[index] != part.gates[first]:
+                    contact = gate_contact(drawing, part.shape, first, index - 1, side)
+                    router.pin(part.gates[first], "B", *contact, via=False)
+                    first = index
+
+        # Draw the wells and their taps
+        well_boxes = {}
+        for well in self.wells():
+            members = [part for part in pmos if part.well == well]
+            left = min(part.shape.x for part in members)
+            strip = tap_length(max(part.shape.right for part in members) - left)
+            drawing.place("ntap1", {"w": um(strip), "l": um(tap)}, left, tap_y)
+            well_boxes[well] = pya.DBox(left, tap_y, left + strip, tap_y + tap)
+            margin = self.WELL_MARGIN
+            drawing.box("NWell", left - margin, p_bottom - CONTACT_OFFSET - 0.3, left + strip + margin,
+                        tap_y + tap + margin)
+
+            # Fill the pSD gaps between neighbouring devices (pSD.b)
+            drawing.box("pSD", left - 0.18, p_bottom - 0.3, max(part.shape.right for part in members) + 0.18,
+                        max(part.shape.top for part in members) + 0.3)
+
+        # Tie rails and route the other strips
+        for part in self.parts:
+            shape = part.shape
+            for net, x in zip(part.nets, shape.terminals):
+                if net is None:
+                    # Lengthen a short inner strip away from the gates, since Metal1 needs 0.09 um2
+                    if shape.width * METAL_WIDTH["Metal1"] < 0.09:
+                        extra = 0.09 / METAL_WIDTH["Metal1"] - shape.width + 0.05
+                        if part.kind == "nmos":
+                            drawing.vwire("Metal1", x, snap(shape.y - extra), shape.top)
+                        else:
+                            drawing.vwire("Metal1", x, shape.y, snap(shape.top + extra))
+                elif part.kind == "nmos" and net == self.ground:
+                    drawing.vwire("Metal1", x, tap - 0.1, shape.y + 0.1)
+                elif part.kind == "pmos" and net == part.well:
+                    drawing.vwire("Metal1", x, shape.top - 0.1, tap_y + 0.1)
+                else:
+                    router.pin(net, "A" if part.kind == "nmos" else "C", x, *shape.span())
+
+        # Reach the taps of wells that other nets join
+        for well, box in well_boxes.items():
+            if well not in nets["C"]:
+                continue
+            others = [pin.x for pin in router.pins if pin.channel == "C" and pin.net != well]
+            candidates = [snap(box.left + 0.3 + index * GRID) for index in range(int((box.width() - 0.6) / GRID) + 1)]
+            x = max(candidates, key=lambda value: min([abs(value - other) for other in others] or [math.inf]))
+            router.pin(well, "C", x, snap(box.center().y))
+
+        # Plan the trunks, nearest to the middle of each net's pins where they clear the others
+        multiple = [net for net in dict.fromkeys(nets["A"] + nets["B"] + nets["C"])
+                    if sum(net in nets[channel] for channel in "ABC") > 1 and net not in left_trunks]
+        outside = [net for net in right_trunks if net in multiple]
+        taken = []
+        for net in multiple:
+            if net in outside:
+                continue
+
+            # Keep clear of the net's own pins as well, so that no track is shorter than Metal3's minimum area
+            own = [pin.x for pin in router.pins if pin.net == net]
+            middle = sum(own) / len(own)
+            candidates = [snap(x0 + index * GRID) for index in range(int((right - x0) / GRID) + 1)]
+            clear = [x for x in candidates if all(abs(x - pin.x) >= Router.STUB_CLEARANCE for pin in router.pins)
+                     and all(abs(x - other) >= self.TRUNK_PITCH for other in taken)]
+            if inside and clear:
+                taken.append(min(clear, key=lambda x: abs(x - middle)))
+                router.trunk(net, taken[-1])
+            else:
+                outside.append(net)
+        trunk_x = snap(right + self.TRUNK_GAP)
+        for index, net in enumerate(outside):
+            router.trunk(net, snap(trunk_x + index * self.TRUNK_PITCH))
+        for index, net in enumerate(left_trunks):
+            router.trunk(net, snap(x0 - self.TRUNK_GAP - (len(left_trunks) - 1 - index) * self.TRUNK_PITCH))
+        if outside:
+            width = snap(trunk_x + (len(outside) - 1) * self.TRUNK_PITCH + self.TRUNK_GAP + 0.6 + tap)
+        else:
+            width = snap(right + self.MARGIN + tap)
+        ring = drawing.ring("ptap1", 0, 0, width, height)
+
+        # Bring the ports to the sides
+        edges = {"left": snap(ring.left + tap + 0.3), "right": snap(ring.right - tap - 0.3)}
+        places = {}
+        for net in ports:
+            if net == self.ground or net in well_boxes:
+                continue
+            channel = next(channel for channel in "BAC" if net in nets[channel])
+            places[net] = (channel, edges[sides.get(net, "left")])
+            router.extend(channel, net, places[net][1])
+
+        router.channel("A", a_bottom, a_top)
+        router.channel("B", b_bottom, b_top)
+        router.channel("C", c_bottom, c_top)
+        tracks = router.route()
+
+        # Label the ports
+        drawing.label(self.ground, ring.left + tap / 2, ring.center().y)
+        for well, box in well_boxes.items():
+            if well in ports and well not in places:
+                drawing.label(well, snap(box.left + 0.3), snap(box.center().y))
+        for net, (channel, x) in places.items():
+            drawing.label(net, x, tracks[(channel, net)], "Metal3")
+
+        drawing.box("prBoundary", ring.left, ring.bottom, ring.right, ring.top)
+        return ring, tracks

@@ -26,9 +26,11 @@ def test_committed_sizing_within_limit():
 
 @pytest.mark.parametrize("path", sorted((ROOT / "cells").glob("*.spice")), ids=lambda path: path.name)
 def test_rendered_cells_within_limit(path):
-    lengths = netlist.mos_lengths(path.read_text(), path.name)
-    assert lengths, f"{path.name} holds no MOS device"
-    print(f"{path.name}: {len(lengths)} MOS devices, longest L {max(l for _, l in lengths):g} um")
+    text = path.read_text()
+    lengths = netlist.mos_lengths(text, path.name)
+    named = sum(1 for line in netlist.logical_lines(text) if any(model in line.split() for model in netlist.MOS_MODELS))
+    assert len(lengths) == named, f"{path.name}: {named} lines name a MOS model, {len(lengths)} were read"
+    print(f"{path.name}: {len(lengths)} MOS devices, longest L {max((l for _, l in lengths), default=0):g} um")
     assert [name for name, length in lengths if length > LIMIT_UM + 1e-9] == []
 
 

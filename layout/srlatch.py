@@ -1,0 +1,53 @@
+# SR latch layout
+
+import os
+import sys
+import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import sg13
+
+SIZING = globals().get("sizing", "blocks/modulator/sizing.toml")
+OUT = globals().get("out", "build/gds/srlatch.gds")
+
+GAP = 0.6
+
+
+def size(role):
+    entry = roles[role]
+    if entry.get("ng", 1) != 1 or entry.get("stack", 1) != 1:
+        raise SystemExit(f"srlatch.py: {role} must be a single device with one finger")
+    return float(entry["w"]), float(entry["l"])
+
+
+# Read the sizing
+with open(SIZING, "rb") as file:
+    roles = tomllib.load(file)["srlatch"]["devices"]
+nand_n = size("nand_n")
+nand_p = size("nand_p")
+print(f"srlatch.py: drawing from {SIZING}")
+
+# Place the two NAND gates as mirror images, external inputs outside
+cell = sg13.Rows("srlatch")
+pitch = 2 * (nand_n[1] + 2 * sg13.GATE_OFFSET - sg13.DIFFUSION_END) + sg13.DIFFUSION_END + GAP
+cell.nmos(0, nand_n[0], ["Q", None, "VSS"], ["SN", "QN"], lengths=[nand_n[1]] * 2)
+cell.pmos(0, nand_p[0], ["Q", "VDDD", "Q"], ["SN", "QN"], lengths=[nand_p[1]] * 2)
+cell.nmos(pitch, nand_n[0], ["VSS", None, "QN"], ["Q", "RN"], lengths=[nand_n[1]] * 2)
+cell.pmos(pitch, nand_p[0], ["QN", "VDDD", "QN"], ["Q", "RN"], lengths=[nand_p[1]] * 2)
+
+# Keep SN and RN on one track between Q and QN, so that both inputs see the same coupling
+cell.fix("B", "Q", 0)
+cell.fix("B", "SN", 1)
+cell.fix("B", "RN", 1)
+cell.fix("B", "QN", 2)
+
+# Route and label
+ports = ["VDDD", "VSS", "SN", "RN", "Q", "QN"]
+ring, tracks = cell.build(ports, {"RN": "right", "QN": "right"}, left_trunks=["Q"], inside=False)
+print(f"srlatch.py: routed {len(tracks)} tracks")
+
+# Write the cell
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+cell.drawing.save(OUT)
+print(f"srlatch.py: wrote {OUT}, {ring.width():.2f} x {ring.height():.2f} um")

@@ -1,0 +1,45 @@
+"""Reset logic bench at the corners and crossings"""
+
+from pathlib import Path
+
+import pytest
+
+from kokif import ngspice, pdk, spec
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "logic.sp"
+LIMITS = spec.load(ROOT / "signoff" / "modulator.limits.toml")
+CROSSINGS = {
+    "ss_cold": spec.Corner("ss_cold", "ss", 1.14, -20, "wcs", "wcs"),
+    "ff_hot_low": spec.Corner("ff_hot_low", "ff", 1.14, 85, "bcs", "bcs"),
+}
+FIGURES = ["logic_errors", "clock_to_spike_ns", "spike_width_ns", "reset_tau_ns", "reset_residual_mv",
+           "injection_mv", "leak_pa", "supply_ua"]
+TAU_LIMIT_NS = 7.7
+
+
+def deck(corner):
+    """The bench with the corner's models and conditions, reading the committed cells."""
+    text = BENCH.read_text()
+    assert text.count("\n.param vdd=1.2\n") == 1, "benches/logic.sp no longer sets .param vdd=1.2 on a line of its own"
+    text = text.replace("\n.param vdd=1.2\n", "\n" + pdk.header(corner))
+    return text.replace(".include ../cells/", f".include {ROOT / 'cells'}/")
+
+
+@pytest.mark.sim
+@pytest.mark.parametrize("corner", [*LIMITS.corners, *CROSSINGS.values()], ids=lambda corner: corner.name)
+def test_logic_bench(corner, tmp_path):
+    values = ngspice.run(deck(corner), tmp_path / corner.name, FIGURES)
+    print(f"logic at {corner.name}: " + ", ".join(f"{figure} = {values[figure][0]:.4g}" for figure in FIGURES))
+    assert values["logic_errors"] == [0]
+    assert max(values["reset_tau_ns"]) <= TAU_LIMIT_NS
+
+
+@pytest.mark.sim
+def test_garbled_logic_errors_fails(tmp_path):
+    text = deck(LIMITS.corner("tt"))
+    assert "print logic_errors\n" in text
+    text = text.replace("print logic_errors\n", "echo logic_errors = none\n")
+    with pytest.raises(ngspice.RunError, match="does not hold a number for logic_errors"):
+        ngspice.run(text, tmp_path / "garbled", FIGURES)
+    print("a garbled logic_errors line fails the run")
