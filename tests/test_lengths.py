@@ -20,7 +20,7 @@ def test_committed_sizing_within_limit():
     cells = sizing_lengths(ROOT / "blocks" / "modulator" / "sizing.toml")
     assert cells, "no cell with devices in the sizing"
     for cell, found in cells.items():
-        print(f"sizing {cell}: {len(found)} roles, longest L {max(d.l for d in found.values() if d.is_mos):g} um")
+        print(f"sizing {cell}: {len(found)} roles, longest MOS L {max((d.l for d in found.values() if d.is_mos), default=0):g} um")
         assert sizing.long_devices(found) == []
 
 
