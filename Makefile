@@ -9,7 +9,7 @@ export KLAYOUT_PATH
 
 SIZING := blocks/modulator/sizing.toml
 TEMPLATES := $(wildcard blocks/modulator/templates/*.j2)
-CELLS := ota comparator srlatch dff tgate
+CELLS := ota comparator srlatch dff tgate cmem modulator
 DRAWN := ota comparator srlatch dff tgate
 
 .PHONY: all venvs netlists cells layout extract test signoff check clean

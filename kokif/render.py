@@ -20,7 +20,8 @@ def environment(folder):
 
 def cell_text(block_folder, tables, cell, generated, where="sizing"):
     """Render one cell template of a block from sizing tables."""
-    found = sizing_file.devices(tables, cell, where)
+    # Cells that only place other cells, such as the modulator, have no devices of their own
+    found = sizing_file.devices(tables, cell, where) if "devices" in tables.get(cell, {}) else {}
     template = environment(Path(block_folder) / "templates").get_template(f"{cell}.spice.j2")
     return template.render(d=found, sizing=tables.get(cell, {}), generated=generated)
 

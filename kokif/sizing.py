@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 MOS_TYPES = ("nmos", "pmos")
+PASSIVE_TYPES = ("rhigh", "cmim")
 MAX_MOS_LENGTH_UM = 10.0
 
 
@@ -67,8 +68,8 @@ def devices(sizing, cell, where="sizing"):
         if unknown := set(entry) - allowed:
             raise SizingError(f"{label} has unknown keys {sorted(unknown)}")
         kind = entry.get("type")
-        if kind not in (*MOS_TYPES, "rhigh"):
-            raise SizingError(f"{label}: type must be nmos, pmos or rhigh, not {kind!r}")
+        if kind not in (*MOS_TYPES, *PASSIVE_TYPES):
+            raise SizingError(f"{label}: type must be one of {', '.join(MOS_TYPES + PASSIVE_TYPES)}, not {kind!r}")
         found[role] = Device(role, kind, _number(entry, "w", label), _number(entry, "l", label),
                              _count(entry, "ng", label, 1), _count(entry, "stack", label, 1))
     return found

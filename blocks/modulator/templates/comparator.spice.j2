@@ -22,12 +22,21 @@ X{{ name }}{{ "_" ~ (i + 1) if dev.stack > 1 else "" }} {{ top }} {{ g }} {{ bot
 {{ mos("MS0", "LT", "CLK", "VSS", "VSS", d.latch_tail) -}}
 {{ mos("MS1", "LN", "PP", "LT", "VSS", d.latch_input) -}}
 {{ mos("MS2", "LP", "PN", "LT", "VSS", d.latch_input) -}}
-{{ mos("MS3", "OUTN", "OUTP", "LN", "VSS", d.latch_nmos) -}}
-{{ mos("MS4", "OUTP", "OUTN", "LP", "VSS", d.latch_nmos) -}}
-{{ mos("MS5", "OUTN", "OUTP", "VDDD", "VDDD", d.latch_pmos) -}}
-{{ mos("MS6", "OUTP", "OUTN", "VDDD", "VDDD", d.latch_pmos) -}}
-{{ mos("MR1", "OUTN", "CLK", "VDDD", "VDDD", d.latch_reset) -}}
-{{ mos("MR2", "OUTP", "CLK", "VDDD", "VDDD", d.latch_reset) -}}
+{{ mos("MS3", "SN", "SP", "LN", "VSS", d.latch_nmos) -}}
+{{ mos("MS4", "SP", "SN", "LP", "VSS", d.latch_nmos) -}}
+{{ mos("MS5", "SN", "SP", "VDDD", "VDDD", d.latch_pmos) -}}
+{{ mos("MS6", "SP", "SN", "VDDD", "VDDD", d.latch_pmos) -}}
+{{ mos("MR1", "SN", "CLK", "VDDD", "VDDD", d.latch_reset) -}}
+{{ mos("MR2", "SP", "CLK", "VDDD", "VDDD", d.latch_reset) -}}
+* output buffers, equal loads on the latch whatever the state after them
+{{ mos("MB1N", "BN", "SN", "VSS", "VSS", d.buffer_nmos) -}}
+{{ mos("MB1P", "BN", "SN", "VDDD", "VDDD", d.buffer_pmos) -}}
+{{ mos("MB2N", "BP", "SP", "VSS", "VSS", d.buffer_nmos) -}}
+{{ mos("MB2P", "BP", "SP", "VDDD", "VDDD", d.buffer_pmos) -}}
+{{ mos("MB3N", "OUTN", "BN", "VSS", "VSS", d.buffer_nmos) -}}
+{{ mos("MB3P", "OUTN", "BN", "VDDD", "VDDD", d.buffer_pmos) -}}
+{{ mos("MB4N", "OUTP", "BP", "VSS", "VSS", d.buffer_nmos) -}}
+{{ mos("MB4P", "OUTP", "BP", "VDDD", "VDDD", d.buffer_pmos) -}}
 {{ mos("MR3", "LN", "CLK", "VDDD", "VDDD", d.latch_reset) -}}
 {{ mos("MR4", "LP", "CLK", "VDDD", "VDDD", d.latch_reset) -}}
 .ends comparator
