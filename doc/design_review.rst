@@ -43,10 +43,13 @@ Kokif architecture, section Order of work.
        rate at ff and 150 mV misses by -6.8 to -9.7 %, which no bench with
        VMEM forced can show.
      - high
-     - A continuously biased preamplifier of about 1 uA ahead of the latch.
-     - ``spike_rate.threshold_shift_mv`` measured with VMEM free and held by
-       a ``[[goal]]``, and ``spike_rate`` at 150 mV at ff. Both are built
-       with the whole modulator in step 4.
+     - A continuously biased preamplifier ahead of the latch (3.3 uA, raised
+       from the planned 1 uA for the 100 MHz stretch row).
+     - ``benches/kickback.sp`` leaves VMEM free on 6 pF in front of the
+       comparator alone and gave shifts of 0.007 to 0.013 mV at every corner
+       and crossing. ``spike_rate.threshold_shift_mv`` on the whole
+       modulator, held by a ``[[goal]]``, and ``spike_rate`` at 150 mV at ff
+       come in step 4.
    * - 3
      - CI cannot finish in 60 minutes
      - At an estimated 0.1 s of one core per clock period, 15 spike-rate runs
@@ -100,10 +103,11 @@ Kokif architecture, section Order of work.
        factor of two on its time constant, and its charge injection checked
        at ff. The shortest benches are run at the crossings on the schematic
        before layout.
-     - ``spike_rate.reset_residual_mv`` held by a ``[[goal]]``, and
-       ``spike_rate`` at 150 mV at the ss, 1.14 V, -20 C crossing. The
-       schematic runs at the crossings come in step 3, the goal in step 4
-       and the run after extraction in step 8.
+     - ``tests/test_logic.py`` runs ``benches/logic.sp`` at tt, ss, ff and
+       both crossings and holds the switch time constant to 7.7 ns (5.5 ns
+       at ss, 1.14 V, -20 C). ``spike_rate.reset_residual_mv`` held by a
+       ``[[goal]]`` comes in step 4, and the run after extraction at the
+       crossing in step 8.
    * - 7
      - Offset budget does not close
      - A StrongARM has a gain of only about 2 before it latches, so a 1 um /
@@ -116,10 +120,12 @@ Kokif architecture, section Order of work.
        a sigma of 3.0 mV or less and a mean within 1 mV, and both offset rows
        are scored on the 40 fixed seeds for every candidate that reaches the
        transient stage.
-     - The ``offset`` bench with 40 samples on the schematic before layout,
-       in step 3. A kokif test in step 2 must score as infeasible a set of
+     - ``benches/offset.sp`` with 40 samples on the schematic gave a sigma of
+       2.17 mV and a mean of -0.54 mV at tt (``signoff sim ... offset
+       --samples 40``), and ``tests/test_scoring.py`` scores as infeasible
        recorded offsets whose first 10 give a sigma under 4 mV but whose 40
-       fail the 3-sigma row.
+       fail the 3-sigma row. ``tests/test_comparator.py`` holds the
+       preamplifier gain at 5 or more at every corner and crossing.
    * - 8
      - Unbalanced-pair fault crashes instead of failing
      - A quarter-width input device needs four times the current density,
@@ -129,7 +135,8 @@ Kokif architecture, section Order of work.
      - medium
      - The trim search spans the supply and prints a clipped offset instead
        of failing.
-     - The unbalanced-pair ``[[fault]]`` run in CI, added in step 6.
+     - ``benches/offset.sp`` bisects over the whole supply. The
+       unbalanced-pair ``[[fault]]`` run in CI comes in step 6.
    * - 9
      - Scoring cannot run the detector
      - Every detector row is a stretch row, so no row is binding,
@@ -170,6 +177,20 @@ Kokif architecture, section Order of work.
        ``blocks/modulator/sizing.toml`` and in ``cells/*.spice`` to 10 um or
        less, with a case just past the limit and a garbled file that must
        fail.
+   * - 12
+     - Latch load depends on the held decision
+     - Found while the modulator was first simulated, not by the review of
+       the plan. The NAND SR latch loads the two StrongARM outputs unequally
+       while it holds FIRE low, so the latch needs about 12 mV of
+       preamplifier output to fire. In ``benches/spike_rate.sp`` at tt and
+       150 mV on the schematic, the comparator fired 1.9 mV above VTH and
+       the rate was 2.7 % low.
+     - high
+     - Two equal inverters on each latch output inside the comparator, so
+       that the latch sees the same load whatever the SR latch holds. The
+       same run then fired 0.07 mV above VTH with a rate error of +0.04 %.
+     - ``spike_rate.threshold_shift_mv`` held by a ``[[goal]]`` on the whole
+       modulator (step 4).
 
 Later changes
 -------------
