@@ -4,6 +4,7 @@ import math
 import os
 import sys
 import tomllib
+from collections import defaultdict
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -25,6 +26,10 @@ TOP_FINGERS, TOP_ROWS = 3, 2
 # Gate bar distances from the diffusion: past the ends of other gates, past a bar at the usual distance
 LEVEL_1 = 0.36
 LEVEL_2 = 0.66
+# Buffer PMOS stop this far below the well ring, so that their pSD keeps 0.03 um from its ntap (pSD.d1)
+BUFFER_TOP_CLEARANCE = 0.35
+# Buffer NMOS to PMOS spacing, 0.31 um on each side of the NWell edge (NW.c, NW.d), which also holds a gate contact
+BUFFER_GAP = 0.62
 
 
 def grid_up(value, pitch=sg13.TAP_PITCH):
@@ -65,6 +70,8 @@ latch_in = single("latch_input")
 latch_n = single("latch_nmos")
 latch_p = single("latch_pmos")
 reset = single("latch_reset")
+buffer_n = single("buffer_nmos")
+buffer_p = single("buffer_pmos")
 
 # Check what the floorplan assumes
 side_fingers = tail_ng - TOP_FINGERS * TOP_ROWS
@@ -76,6 +83,8 @@ if latch_in[0] != latch_n[0]:
     raise SystemExit("comparator.py: MS1 to MS4 share diffusion and need one width")
 if reset[1] != latch_p[1]:
     raise SystemExit("comparator.py: MR1 and MR2 sit over MS5 and MS6 and need their length")
+if buffer_n[1] != buffer_p[1]:
+    raise SystemExit("comparator.py: each buffer inverter runs one gate through both devices and needs one length")
 print(f"comparator.py: drawing from {SIZING}")
 
 drawing = sg13.Drawing("comparator")
@@ -130,13 +139,13 @@ clock_source = snap(clock_y + sg13.TERMINAL_OFFSET)
 clock_drain = snap(clock_gate[1] + sg13.GATE_OFFSET - sg13.TERMINAL_OFFSET)
 clock_top = snap(clock_gate[1] + sg13.GATE_OFFSET)
 
-# Place the latch NMOS chain OUTN MS3 LN MS1 LT MS2 LP MS4 OUTP, centred on LT
+# Place the latch NMOS chain SN MS3 LN MS1 LT MS2 LP MS4 SP, centred on LT
 latch_y = snap(clock_top + 0.23 + LEVEL_2)
 chain_width = snap(2 * pitch(latch_n[1]) + 2 * pitch(latch_in[1]) + sg13.DIFFUSION_END)
 nchain = sg13.Chain(drawing, "nmos", latch_n[0], [latch_n[1], latch_in[1], latch_in[1], latch_n[1]],
                     snap(xc - chain_width / 2), latch_y)
-outn_x, ln_x = nchain.terminals[0], nchain.terminals[1]
-gate_x = snap(outn_x - pitch(latch_p[1]))
+sn_x, ln_x = nchain.terminals[0], nchain.terminals[1]
+gate_x = snap(sn_x - pitch(latch_p[1]))
 
 # Draw the well ring above the latch
 well_y = snap(nchain.top + NBL_CLEARANCE)
@@ -145,11 +154,11 @@ row_b_y = snap(row_a_y + latch_p[0] + 0.6)
 
 # Place row A: MS5 and MS6, each under its reset device
 ms5 = sg13.Chain(drawing, "pmos", latch_p[0], [latch_p[1]], snap(gate_x - sg13.TERMINAL_OFFSET), row_a_y)
-ms6 = sg13.Chain(drawing, "pmos", latch_p[0], [latch_p[1]], snap(mirror(outn_x) - sg13.TERMINAL_OFFSET), row_a_y)
+ms6 = sg13.Chain(drawing, "pmos", latch_p[0], [latch_p[1]], snap(mirror(sn_x) - sg13.TERMINAL_OFFSET), row_a_y)
 
 # Place row B: MR1, MR3 and MR4 about their common VDDD, MR2
 mr1 = sg13.Chain(drawing, "pmos", reset[0], [reset[1]], snap(gate_x - sg13.TERMINAL_OFFSET), row_b_y)
-mr2 = sg13.Chain(drawing, "pmos", reset[0], [reset[1]], snap(mirror(outn_x) - sg13.TERMINAL_OFFSET), row_b_y)
+mr2 = sg13.Chain(drawing, "pmos", reset[0], [reset[1]], snap(mirror(sn_x) - sg13.TERMINAL_OFFSET), row_b_y)
 center_width = snap(2 * pitch(reset[1]) + sg13.DIFFUSION_END)
 mr34 = sg13.Chain(drawing, "pmos", reset[0], [reset[1]] * 2, snap(xc - center_width / 2), row_b_y)
 if mr34.x - mr1.right < 0.21:
@@ -184,7 +193,7 @@ drawing.place("ptap1", {"w": um(strip_length), "l": um(TAP)}, snap(ring.right - 
 inn_y = gate_bar(drawing, left_island, [1], "below", [xc], reach=[right_island.gates[0][1]], patch=True)
 inp_y = gate_bar(drawing, left_island, [0], "below", [xc], distance=LEVEL_2, reach=[right_island.gates[1][1]], patch=True)
 gate_bar(drawing, right_island, [1], "below", [], distance=LEVEL_2)
-outp_gate_y = gate_bar(drawing, nchain, [0], "above", [gate_x])
+sp_gate_y = gate_bar(drawing, nchain, [0], "above", [gate_x])
 gate_bar(drawing, nchain, [3], "above", [mirror(gate_x)])
 pp_gate_y = gate_bar(drawing, nchain, [1], "below", [ln_x], distance=LEVEL_1, patch=True)
 gate_bar(drawing, nchain, [2], "below", [mirror(ln_x)], distance=LEVEL_1, patch=True)
@@ -208,15 +217,15 @@ for x in (clock_x, mirror(clock_x)):
     drawing.via(x, clock_gate_y, "GatPoly", "Metal2")
     drawing.box("Metal1", x - matched.CONTACT_HALF_WIDTH, clock_gate_y - 0.15, x + matched.CONTACT_HALF_WIDTH, clock_gate_y + 0.15)
 
-# Route the latch outputs: a riser for each drain and each gate pair, and one crossing track each
+# Route the latch nodes: a riser for each drain and each gate pair, and one crossing track each
 track_low = snap(well.bottom + TAP / 2 - 0.23)
 track_high = snap(well.bottom + TAP / 2 + 0.23)
-for net, drain_x, gate_column, track in (("OUTN", outn_x, mirror(gate_x), track_low),
-                                        ("OUTP", mirror(outn_x), gate_x, track_high)):
+for net, drain_x, gate_column, track in (("SN", sn_x, mirror(gate_x), track_low),
+                                        ("SP", mirror(sn_x), gate_x, track_high)):
     low = wiring.via(net, drain_x, snap(nchain.top - PAD_HALF_HEIGHT - 0.005), "Metal1", "Metal2")[1]
     high = wiring.via(net, drain_x, snap(row_a_y + PAD_HALF_HEIGHT + 0.005), "Metal1", "Metal2")[1]
     wiring.vwire(net, "Metal2", drain_x, low, high)
-    wiring.vwire(net, "Metal2", gate_column, outp_gate_y, ms5_gate_y)
+    wiring.vwire(net, "Metal2", gate_column, sp_gate_y, ms5_gate_y)
     wiring.via(net, drain_x, track, "Metal2", "Metal3")
     wiring.via(net, gate_column, track, "Metal2", "Metal3")
     wiring.hwire(net, "Metal3", drain_x, gate_column, track)
@@ -316,10 +325,94 @@ for net, y in (("INN", inn_y), ("INP", inp_y)):
     wiring.hwire(net, "Metal3", xc, ring.right - PAD_HALF_WIDTH, y)
 print("comparator.py: routed the latch, the preamplifier and the tail")
 
-# Check that the latch nodes of each pair got the same wiring
-for first, second in (("OUTN", "OUTP"), ("LN", "LP")):
+# Stack the buffer rows under the well ring, NMOS beside the latch NMOS
+device_width = snap(buffer_n[1] + 2 * sg13.GATE_OFFSET)
+pmos_y = snap(well_y - BUFFER_TOP_CLEARANCE - buffer_p[0])
+nmos_top = snap(pmos_y - BUFFER_GAP)
+nmos_y = snap(nmos_top - buffer_n[0])
+gap_y = snap((nmos_top + pmos_y) / 2)
+# Keep the input contact's Metal1 0.22 um below the drain strips
+contact_y = snap(nmos_y - 0.3)
+output_y = snap(pmos_y + buffer_p[0] / 2)
+
+# Place MB3 outside MB1, with the output via's Metal2 patch 0.4 um clear of the PP trunk
+outer_x = snap(mirror(trunk) - 0.65 - sg13.TERMINAL_OFFSET)
+inner_x = snap(outer_x + device_width + 0.21)
+outer_gate = (snap(outer_x + sg13.GATE_OFFSET), snap(outer_x + sg13.GATE_OFFSET + buffer_n[1]))
+inner_gate = (snap(inner_x + sg13.GATE_OFFSET), snap(inner_x + sg13.GATE_OFFSET + buffer_n[1]))
+output_strip = snap(outer_x + sg13.TERMINAL_OFFSET)
+middle_strip = snap(inner_x + device_width - sg13.TERMINAL_OFFSET)
+supplies = (snap(outer_x + device_width - sg13.TERMINAL_OFFSET), snap(inner_x + sg13.TERMINAL_OFFSET))
+middle_contact = snap(outer_gate[1] + 0.13)
+input_contact = snap(inner_gate[1] + 0.13)
+tongue = (snap(well.left - 0.3), snap(inner_x + device_width + 0.31))
+
+# Check the clearances that the buffer rows assume
+if tongue[1] + 0.31 > nchain.x:
+    raise SystemExit("comparator.py: the buffer PMOS well reaches the latch NMOS")
+if supplies[1] + 0.08 + 0.18 > clock_x - matched.CONTACT_HALF_WIDTH:
+    raise SystemExit("comparator.py: a buffer source strap meets the MS0 gate contact")
+if nmos_top > well_y - NBL_CLEARANCE:
+    raise SystemExit("comparator.py: the buffer NMOS are too near the well ring's nBuLay")
+gate_loads = defaultdict(list)
+
+
+def place_buffer(kind, size, x, y, gate_net, flip):
+    left = min(flip(x), flip(x + device_width))
+    drawing.place(kind, {"w": um(size[0]), "l": um(size[1]), "ng": "1"}, left, y)
+    gate_loads[gate_net].append((kind, *size))
+
+
+def same(x):
+    return x
+
+
+# Draw MB3 and MB1 on the SN side, and MB2 and MB4 as their mirror image on the SP side
+for input_net, middle_net, output_net, drain_x, flip in (("SN", "BN", "OUTN", sn_x, same),
+                                                         ("SP", "BP", "OUTP", mirror(sn_x), mirror)):
+    for kind, size, y in (("nmos", buffer_n, nmos_y), ("pmos", buffer_p, pmos_y)):
+        place_buffer(kind, size, outer_x, y, middle_net, flip)
+        place_buffer(kind, size, inner_x, y, input_net, flip)
+
+    # Join the gates and the drains across the gap
+    wiring.box(middle_net, "GatPoly", flip(outer_gate[0]), nmos_top, flip(outer_gate[1]), pmos_y)
+    wiring.box(input_net, "GatPoly", flip(inner_gate[0]), nmos_top, flip(inner_gate[1]), pmos_y)
+    wiring.vwire(middle_net, "Metal1", flip(middle_strip), nmos_top - 0.1, pmos_y + 0.1)
+    wiring.vwire(output_net, "Metal1", flip(output_strip), nmos_top - 0.1, pmos_y + 0.1)
+
+    # Contact the second gate in the gap and tie it to the first drains
+    wiring.box(middle_net, "GatPoly", flip(outer_gate[0]), gap_y - 0.15, flip(middle_contact + 0.15), gap_y + 0.15)
+    wiring.via(middle_net, flip(middle_contact), gap_y, "GatPoly", "Metal1")
+    wiring.hwire(middle_net, "Metal1", flip(middle_contact), flip(middle_strip), gap_y)
+
+    # Contact the first gate below the NMOS and run it to the latch drain
+    wiring.box(input_net, "GatPoly", flip(inner_gate[0]), contact_y, flip(inner_gate[1]), nmos_y)
+    wiring.box(input_net, "GatPoly", flip(inner_gate[0]), contact_y - 0.15, flip(input_contact + 0.15), contact_y + 0.15)
+    wiring.via(input_net, flip(input_contact), contact_y, "GatPoly", "Metal1")
+    wiring.hwire(input_net, "Metal1", flip(input_contact), drain_x, contact_y)
+
+    # Bring the output up to a Metal3 pad
+    x = flip(output_strip)
+    wiring.via(output_net, x, output_y, "Metal1", "Metal3")
+    wiring.box(output_net, "Metal3", x - PAD_HALF_WIDTH, output_y - matched.PATCH_HALF_HEIGHT,
+               x + PAD_HALF_WIDTH, output_y + matched.PATCH_HALF_HEIGHT)
+
+    # Tie the sources to the substrate strip and to the well ring
+    for x in supplies:
+        wiring.vwire("VSS", "Metal1", flip(x), strip_y + TAP - 0.1, nmos_y + 0.1)
+        wiring.vwire("VDDD", "Metal1", flip(x), pmos_y + buffer_p[0] - 0.1, well_y + 0.3)
+
+    # Extend the NWell down over the buffer PMOS
+    drawing.box("NWell", flip(tongue[0]), snap(pmos_y - 0.31), flip(tongue[1]), well_y)
+print(f"comparator.py: placed the output buffers, {buffer_n[0]:g}/{buffer_n[1]:g} um NMOS under "
+      f"{buffer_p[0]:g}/{buffer_p[1]:g} um PMOS")
+
+# Check that the nodes of each pair got the same wiring and gate load
+for first, second in (("SN", "SP"), ("BN", "BP"), ("OUTN", "OUTP"), ("LN", "LP")):
     if not wiring.matches(first, second):
         raise SystemExit(f"comparator.py: {first} has {wiring.summary(first)}, but {second} has {wiring.summary(second)}")
+    if sorted(gate_loads[first]) != sorted(gate_loads[second]):
+        raise SystemExit(f"comparator.py: {first} drives gates {gate_loads[first]}, but {second} drives {gate_loads[second]}")
     print(f"comparator.py: {first} and {second} each have {wiring.summary(first)}")
 
 # Label the ports
@@ -328,8 +421,8 @@ drawing.label("VDDD", well.right - TAP / 2, well.center().y)
 drawing.label("NBIAS", ring.left + 0.3, tail_bars[-1], "Metal3")
 for net, y in (("INP", inp_y), ("INN", inn_y), ("CLK", clk_y)):
     drawing.label(net, ring.right - 0.3, y, "Metal3")
-drawing.label("OUTN", snap(xc + 0.3), track_low, "Metal3")
-drawing.label("OUTP", snap(xc - 0.3), track_high, "Metal3")
+drawing.label("OUTN", output_strip, output_y, "Metal3")
+drawing.label("OUTP", mirror(output_strip), output_y, "Metal3")
 
 # Write the cell
 drawing.box("prBoundary", ring.left, ring.bottom, ring.right, ring.top)
