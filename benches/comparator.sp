@@ -1,19 +1,26 @@
-* Comparator decision time at 1 mV overdrive, 10 MHz clock
+* Comparator decision time in the modulator at 1 mV overdrive, 10 MHz clock
+.include ../cells/ota.spice
+.include ../cells/cmem.spice
 .include ../cells/comparator.spice
+.include ../cells/srlatch.spice
+.include ../cells/dff.spice
+.include ../cells/tgate.spice
+.include ../cells/modulator.spice
 
 .param vdd=1.2
-.param vth=0.665 overdrive=1m ibias=25n
+.param vrst=0.6 vth=0.665 overdrive=1m ibias=25n
 
-VDD vddd 0 {vdd}
-IBIAS vddd nbias {ibias}
-XMB nbias nbias 0 0 sg13_lv_nmos w=1u l=10u
-VTH vth 0 {vth}
 VMEM vmem 0 {vth + overdrive}
 VCLK clk 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
-XDUT vddd 0 vmem vth clk outp outn nbias comparator
-* equal loads in place of the SR latch inputs
-COP outp 0 5f
-CON outn 0 5f
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vdd}
+IBIAS vdda ibias {ibias}
+VTH vth 0 {vth}
+VINP vinp 0 {vrst}
+VINN vinn 0 {vrst}
+VRSTN rstn 0 {vdd}
+* the reset switch's far end follows the forced membrane node, so that a firing draws nothing through it
+XDUT vdda vddd 0 vinp vinn vmem vth ibias clk rstn spike vmem modulator
 
 .control
 set num_threads=1
@@ -26,13 +33,13 @@ foreach sign 1 -1
   * judge the second rising edge, at 150 ns, after the preamplifier has settled
   meas tran edge when v(clk)=$&half rise=1 td=140n
   if $sign > 0
-    meas tran decided when v(outn)=$&half fall=1 td=150n
-    meas tran other min v(outp) from=150n to=199n
+    meas tran decided when v(xdut.decn)=$&half fall=1 td=150n
+    meas tran other min v(xdut.decp) from=150n to=199n
   else
-    meas tran decided when v(outp)=$&half fall=1 td=150n
-    meas tran other min v(outn) from=150n to=199n
+    meas tran decided when v(xdut.decp)=$&half fall=1 td=150n
+    meas tran other min v(xdut.decn) from=150n to=199n
   end
-  meas tran drawn avg i(VDD) from=100n to=200n
+  meas tran drawn avg i(VDDD) from=100n to=200n
   let delay = decided - edge
   if delay > later
     let later = delay

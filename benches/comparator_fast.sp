@@ -1,19 +1,27 @@
 * Comparator at 100 MHz, 1 mV overdrive alternating in sign every cycle
+.include ../cells/ota.spice
+.include ../cells/cmem.spice
 .include ../cells/comparator.spice
+.include ../cells/srlatch.spice
+.include ../cells/dff.spice
+.include ../cells/tgate.spice
+.include ../cells/modulator.spice
 
 .param vdd=1.2
-.param vth=0.665 ibias=25n
+.param vrst=0.6 vth=0.665 ibias=25n
 
-VDD vddd 0 {vdd}
-IBIAS vddd nbias {ibias}
-XMB nbias nbias 0 0 sg13_lv_nmos w=1u l=10u
-VTH vth 0 {vth}
 * the input steps at each falling clock edge, halfway through the reset phase
 VMEM vmem 0 pulse({vth + 1m} {vth - 1m} 10n 50p 50p 9.95n 20n)
 VCLK clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
-XDUT vddd 0 vmem vth clk outp outn nbias comparator
-COP outp 0 5f
-CON outn 0 5f
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vdd}
+IBIAS vdda ibias {ibias}
+VTH vth 0 {vth}
+VINP vinp 0 {vrst}
+VINN vinn 0 {vrst}
+VRSTN rstn 0 {vdd}
+* the reset switch's far end follows the forced membrane node, so that a firing draws nothing through it
+XDUT vdda vddd 0 vinp vinn vmem vth ibias clk rstn spike vmem modulator
 
 .control
 set num_threads=1
@@ -29,11 +37,11 @@ while cycle < 12
   let finish = start + 4.5n
   let positive = cycle % 2
   if positive = 0
-    meas tran decided when v(outn)=$&half fall=1 td=$&start
-    meas tran other min v(outp) from=$&start to=$&finish
+    meas tran decided when v(xdut.decn)=$&half fall=1 td=$&start
+    meas tran other min v(xdut.decp) from=$&start to=$&finish
   else
-    meas tran decided when v(outp)=$&half fall=1 td=$&start
-    meas tran other min v(outn) from=$&start to=$&finish
+    meas tran decided when v(xdut.decp)=$&half fall=1 td=$&start
+    meas tran other min v(xdut.decn) from=$&start to=$&finish
   end
   let delay = decided - edge
   if delay > later

@@ -1,18 +1,26 @@
 * Comparator input offset by a trim search on VMEM over the whole supply
+.include ../cells/ota.spice
+.include ../cells/cmem.spice
 .include ../cells/comparator.spice
+.include ../cells/srlatch.spice
+.include ../cells/dff.spice
+.include ../cells/tgate.spice
+.include ../cells/modulator.spice
 
 .param vdd=1.2
-.param vth=0.665 ibias=25n
+.param vrst=0.6 vth=0.665 ibias=25n
 
-VDD vddd 0 {vdd}
-IBIAS vddd nbias {ibias}
-XMB nbias nbias 0 0 sg13_lv_nmos w=1u l=10u
-VTH vth 0 {vth}
 VMEM vmem 0 {vth}
 VCLK clk 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
-XDUT vddd 0 vmem vth clk outp outn nbias comparator
-COP outp 0 5f
-CON outn 0 5f
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vdd}
+IBIAS vdda ibias {ibias}
+VTH vth 0 {vth}
+VINP vinp 0 {vrst}
+VINN vinn 0 {vrst}
+VRSTN rstn 0 {vdd}
+* the reset switch's far end follows the forced membrane node, so that a firing draws nothing through it
+XDUT vdda vddd 0 vinp vinn vmem vth ibias clk rstn spike vmem modulator
 
 .control
 set num_threads=1
@@ -32,8 +40,8 @@ while step < 15
   let middle = 0.5 * (low + high)
   alter VMEM dc = $&middle
   tran 50p 160n 0 1n
-  meas tran outn_late find v(outn) at=158n
-  meas tran outp_late find v(outp) at=158n
+  meas tran outn_late find v(xdut.decn) at=158n
+  meas tran outp_late find v(xdut.decp) at=158n
   if outn_late < outp_late
     let high = middle
   else

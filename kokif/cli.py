@@ -26,7 +26,8 @@ def _evaluate(args):
     sizing_path = Path(args.sizing) if args.sizing else block.sizing
     tables = sizing.read(sizing_path)
     print(f"kokif: evaluating {block.name} with {sizing_path} at {', '.join(corner.name for corner in block.spec.corners)}")
-    runs, outcomes = evaluate.evaluate(block, tables, Path(args.folder) / block.name, args.jobs)
+    stages = set(args.stages) if args.stages else None
+    runs, outcomes = evaluate.evaluate(block, tables, Path(args.folder) / block.name, args.jobs, stages=stages)
     bounds = {bound.name for bound in block.bounds()}
     chosen = score.feasible([outcome for outcome in outcomes if outcome.bound.name in bounds and outcome.bound.kind in ("row", "target")])
     print(table.text(outcomes, chosen))
@@ -50,6 +51,7 @@ def main(argv=None):
     command.add_argument("--folder", default="build/kokif/evaluate")
     command.add_argument("--jobs", type=int, default=evaluate.default_jobs())
     command.add_argument("--json")
+    command.add_argument("--stages", type=int, nargs="+", help="run only the benches of these stages")
     command.set_defaults(run=_evaluate)
     args = parser.parse_args(argv)
     try:

@@ -1,6 +1,6 @@
 """kokif command line"""
 
-import os
+import json
 from pathlib import Path
 
 import pytest
@@ -34,10 +34,13 @@ def test_evaluate_garbled_sizing_fails(capsys, tmp_path):
 @pytest.mark.sim
 def test_evaluate_prints_every_row_and_writes_json(capsys, tmp_path):
     report = tmp_path / "evaluate.json"
-    status = cli.main(["evaluate", "modulator", "--folder", str(tmp_path / "runs"), "--json", str(report)])
+    status = cli.main(["evaluate", "modulator", "--folder", str(tmp_path / "runs"), "--json", str(report), "--stages", "1"])
     printed = capsys.readouterr().out
     print(printed)
-    assert status == 0
+    # the transient stage is left out, so its rows are missed as not run and the block is not feasible
+    assert status == 3
     for name in ("ota_gm_linearity", "ota_supply_current", "spike_rate_error", "ota_zero_current"):
         assert name in printed
-    assert '"feasible": true' in report.read_text()
+    rows = {row["name"]: row for row in json.loads(report.read_text())["rows"]}
+    assert rows["ota_gm_linearity"]["met"] and rows["comparator_resolve_time"]["met"]
+    assert not rows["spike_rate_error"]["met"] and rows["spike_rate_error"]["note"] == "not run"

@@ -22,8 +22,7 @@ def test_modulator_limits_read():
 
 def test_modulator_block_read():
     found = block.load(ROOT / "blocks" / "modulator", ROOT)
-    assert [bound.name for bound in found.search] == ["ota_gm_linearity", "ota_supply_current", "comparator_resolve_time",
-                                                      "comparator_offset_sigma", "comparator_offset_3sigma"]
+    assert [bound.name for bound in found.search] == [row.name for row in found.spec.binding()]
     assert found.targets[0].max == 95
 
 

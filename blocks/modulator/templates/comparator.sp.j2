@@ -4,14 +4,15 @@
 .param vth=0.665 ibias={{ sizing.ota.ibias_na }}n
 
 Vsupply vddd 0 {vdd}
-Iref vddd nbias {ibias}
-Xreference nbias nbias 0 0 sg13_lv_nmos w=1u l=10u
+Vanalog vdda 0 {vdd}
+Iref vdda ibias {ibias}
+Vcommon common 0 0.6
+Vrelease rstn 0 {vdd}
 Vthreshold vth 0 {vth}
 Vmembrane vmem 0 {vth}
 Vclock clk 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
-Xcomparator vddd 0 vmem vth clk outp outn nbias comparator
-Cplus outp 0 5f
-Cminus outn 0 5f
+* the reset switch's far end is the forced node itself, so a firing draws nothing through it
+Xmodulator vdda vddd 0 common common vmem vth ibias clk rstn spike vmem modulator
 
 .control
 set num_threads=1
@@ -22,11 +23,11 @@ foreach overdrive 1m -1m
   tran 10p 200n 0 1n
   let level = 0.5 * v(vddd)[0]
   * the decision is the winning output falling through half the supply, judged at the 150 ns edge
-  let winner = v(outn)
-  let split = v(outp) - v(outn)
+  let winner = v(xmodulator.decn)
+  let split = v(xmodulator.decp) - v(xmodulator.decn)
   if $overdrive < 0
-    let winner = v(outp)
-    let split = v(outn) - v(outp)
+    let winner = v(xmodulator.decp)
+    let split = v(xmodulator.decn) - v(xmodulator.decp)
   end
   meas tran clock_edge when v(clk)=$&level rise=1 td=140n
   meas tran parted when winner=$&level fall=1 td=150n

@@ -4,14 +4,15 @@
 .param vth=0.665 ibias={{ sizing.ota.ibias_na }}n
 
 Vsupply vddd 0 {vdd}
-Iref vddd nbias {ibias}
-Xreference nbias nbias 0 0 sg13_lv_nmos w=1u l=10u
+Vanalog vdda 0 {vdd}
+Iref vdda ibias {ibias}
+Vcommon common 0 0.6
+Vrelease rstn 0 {vdd}
 Vthreshold vth 0 {vth}
 Vmembrane vmem 0 pulse({vth + 1m} {vth - 1m} 10n 50p 50p 9.95n 20n)
 Vclock clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
-Xcomparator vddd 0 vmem vth clk outp outn nbias comparator
-Cplus outp 0 5f
-Cminus outn 0 5f
+* the reset switch's far end is the forced node itself, so a firing draws nothing through it
+Xmodulator vdda vddd 0 common common vmem vth ibias clk rstn spike vmem modulator
 
 .control
 set num_threads=1
@@ -24,11 +25,11 @@ let cycle = 2
 while cycle < 12
   let edge_time = 5n + 10n * cycle
   let judged = edge_time + 4n
-  let winner = v(outn)
-  let split = v(outp) - v(outn)
+  let winner = v(xmodulator.decn)
+  let split = v(xmodulator.decp) - v(xmodulator.decn)
   if cycle % 2 = 1
-    let winner = v(outp)
-    let split = v(outn) - v(outp)
+    let winner = v(xmodulator.decp)
+    let split = v(xmodulator.decn) - v(xmodulator.decp)
   end
   meas tran clock_edge when v(clk)=$&level rise=1 td=$&edge_time
   meas tran parted when winner=$&level fall=1 td=$&edge_time

@@ -4,14 +4,15 @@
 .param vth=0.665 ibias={{ sizing.ota.ibias_na }}n
 
 Vsupply vddd 0 {vdd}
-Iref vddd nbias {ibias}
-Xreference nbias nbias 0 0 sg13_lv_nmos w=1u l=10u
+Vanalog vdda 0 {vdd}
+Iref vdda ibias {ibias}
+Vcommon common 0 0.6
+Vrelease rstn 0 {vdd}
 Vthreshold vth 0 {vth}
 Vmembrane vmem 0 {vth}
 Vclock clk 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
-Xcomparator vddd 0 vmem vth clk outp outn nbias comparator
-Cplus outp 0 5f
-Cminus outn 0 5f
+* the reset switch's far end is the forced node itself, so a firing draws nothing through it
+Xmodulator vdda vddd 0 common common vmem vth ibias clk rstn spike vmem modulator
 
 .control
 set num_threads=1
@@ -26,7 +27,7 @@ while count < 16
   alter Vmembrane dc = $&centre
   tran 50p 170n 0 1n
   * the sign of the output difference over the second evaluation phase is the decision
-  let split = v(outp) - v(outn)
+  let split = v(xmodulator.decp) - v(xmodulator.decn)
   meas tran leaning avg split from=155n to=195n
   if leaning > 0
     let top = centre

@@ -1,15 +1,20 @@
-* kokif OTA DC bench
+* kokif OTA DC bench in the modulator
 {{ header }}
 {{ cells }}
 .param vcm=0.6 ibias={{ sizing.ota.ibias_na }}n
 
 Vsupply vdda 0 {vdd}
+Vdigital vddd 0 {vdd}
 Iref vdda ibias {ibias}
+Vthreshold vth 0 0.665
 Vplus vinp 0 {vcm}
 * mirror the positive input about the common mode
 Bminus vinn 0 V = 2 * {vcm} - v(vinp)
 Vforce vmem 0 {vcm}
-Xota vdda 0 vinp vinn ibias vmem ota
+Vclock clk 0 0
+Vrelease rstn 0 {vdd}
+* the reset switch's far end is the forced node itself, so it carries no current in any state
+Xmodulator vdda vddd 0 vinp vinn vmem vth ibias clk rstn spike vmem modulator
 
 .control
 set num_threads=1
