@@ -10,7 +10,7 @@ export KLAYOUT_PATH
 SIZING := blocks/modulator/sizing.toml
 TEMPLATES := $(wildcard blocks/modulator/templates/*.j2)
 CELLS := ota comparator srlatch dff tgate cmem modulator
-DRAWN := ota comparator srlatch dff tgate
+DRAWN := ota comparator srlatch dff tgate cmem modulator
 
 .PHONY: all venvs netlists cells layout extract test signoff check clean
 
@@ -32,9 +32,12 @@ cells: netlists
 	cp $(addprefix build/cells/,$(addsuffix .spice,$(CELLS))) cells/
 
 # Draw layouts
-build/gds/%.gds: layout/%.py layout/sg13.py $(SIZING)
+build/gds/%.gds: layout/%.py layout/sg13.py layout/matched.py $(SIZING)
 	@mkdir -p build/gds
 	klayout -zz -r layout/$*.py -rd sizing=$(SIZING) -rd out=$@
+
+# The modulator places the other cells as drawn
+build/gds/modulator.gds: $(addprefix build/gds/,$(addsuffix .gds,ota comparator srlatch dff tgate cmem))
 
 layout: $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
 

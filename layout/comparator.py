@@ -39,14 +39,14 @@ def grid_up(value, pitch=sg13.TAP_PITCH):
 def size(role):
     entry = roles[role]
     if entry.get("stack", 1) != 1:
-        raise SystemExit(f"comparator.py: {role} is drawn as one device, not a stack of {entry['stack']}")
+        sg13.fail(f"comparator.py: {role} is drawn as one device, not a stack of {entry['stack']}")
     return float(entry["w"]), float(entry["l"]), int(entry.get("ng", 1))
 
 
 def single(role):
     width, length, fingers = size(role)
     if fingers != 1:
-        raise SystemExit(f"comparator.py: {role} has ng = {fingers}, but only single gates are drawn")
+        sg13.fail(f"comparator.py: {role} has ng = {fingers}, but only single gates are drawn")
     return width, length
 
 
@@ -76,15 +76,15 @@ buffer_p = single("buffer_pmos")
 # Check what the floorplan assumes
 side_fingers = tail_ng - TOP_FINGERS * TOP_ROWS
 if side_fingers < 2 or side_fingers % 2:
-    raise SystemExit(f"comparator.py: MT needs an even ng of at least 8 for its rows of two and three, not {tail_ng}")
+    sg13.fail(f"comparator.py: MT needs an even ng of at least 8 for its rows of two and three, not {tail_ng}")
 if input_ng != 2:
-    raise SystemExit(f"comparator.py: M1 and M2 are drawn as two fingers each, not {input_ng}")
+    sg13.fail(f"comparator.py: M1 and M2 are drawn as two fingers each, not {input_ng}")
 if latch_in[0] != latch_n[0]:
-    raise SystemExit("comparator.py: MS1 to MS4 share diffusion and need one width")
+    sg13.fail("comparator.py: MS1 to MS4 share diffusion and need one width")
 if reset[1] != latch_p[1]:
-    raise SystemExit("comparator.py: MR1 and MR2 sit over MS5 and MS6 and need their length")
+    sg13.fail("comparator.py: MR1 and MR2 sit over MS5 and MS6 and need their length")
 if buffer_n[1] != buffer_p[1]:
-    raise SystemExit("comparator.py: each buffer inverter runs one gate through both devices and needs one length")
+    sg13.fail("comparator.py: each buffer inverter runs one gate through both devices and needs one length")
 print(f"comparator.py: drawing from {SIZING}")
 
 drawing = sg13.Drawing("comparator")
@@ -162,7 +162,7 @@ mr2 = sg13.Chain(drawing, "pmos", reset[0], [reset[1]], snap(mirror(sn_x) - sg13
 center_width = snap(2 * pitch(reset[1]) + sg13.DIFFUSION_END)
 mr34 = sg13.Chain(drawing, "pmos", reset[0], [reset[1]] * 2, snap(xc - center_width / 2), row_b_y)
 if mr34.x - mr1.right < 0.21:
-    raise SystemExit("comparator.py: the reset devices of row B overlap")
+    sg13.fail("comparator.py: the reset devices of row B overlap")
 
 # Keep the VDDD rail clear of the clock bar above row B
 clock_bar_top = snap(mr34.top + sg13.GATE_EXTENSION + sg13.BAR_WIDTH)
@@ -349,11 +349,11 @@ tongue = (snap(well.left - 0.3), snap(inner_x + device_width + 0.31))
 
 # Check the clearances that the buffer rows assume
 if tongue[1] + 0.31 > nchain.x:
-    raise SystemExit("comparator.py: the buffer PMOS well reaches the latch NMOS")
+    sg13.fail("comparator.py: the buffer PMOS well reaches the latch NMOS")
 if supplies[1] + 0.08 + 0.18 > clock_x - matched.CONTACT_HALF_WIDTH:
-    raise SystemExit("comparator.py: a buffer source strap meets the MS0 gate contact")
+    sg13.fail("comparator.py: a buffer source strap meets the MS0 gate contact")
 if nmos_top > well_y - NBL_CLEARANCE:
-    raise SystemExit("comparator.py: the buffer NMOS are too near the well ring's nBuLay")
+    sg13.fail("comparator.py: the buffer NMOS are too near the well ring's nBuLay")
 gate_loads = defaultdict(list)
 
 
@@ -410,9 +410,9 @@ print(f"comparator.py: placed the output buffers, {buffer_n[0]:g}/{buffer_n[1]:g
 # Check that the nodes of each pair got the same wiring and gate load
 for first, second in (("SN", "SP"), ("BN", "BP"), ("OUTN", "OUTP"), ("LN", "LP")):
     if not wiring.matches(first, second):
-        raise SystemExit(f"comparator.py: {first} has {wiring.summary(first)}, but {second} has {wiring.summary(second)}")
+        sg13.fail(f"comparator.py: {first} has {wiring.summary(first)}, but {second} has {wiring.summary(second)}")
     if sorted(gate_loads[first]) != sorted(gate_loads[second]):
-        raise SystemExit(f"comparator.py: {first} drives gates {gate_loads[first]}, but {second} drives {gate_loads[second]}")
+        sg13.fail(f"comparator.py: {first} drives gates {gate_loads[first]}, but {second} drives {gate_loads[second]}")
     print(f"comparator.py: {first} and {second} each have {wiring.summary(first)}")
 
 # Label the ports

@@ -20,7 +20,7 @@ SHIFT = 1.0
 def size(role):
     entry = roles[role]
     if entry.get("ng", 1) != 1 or entry.get("stack", 1) != 1:
-        raise SystemExit(f"dff.py: {role} must be a single device with one finger")
+        sg13.fail(f"dff.py: {role} must be a single device with one finger")
     return float(entry["w"]), float(entry["l"])
 
 

@@ -25,9 +25,9 @@ def grid_up(value, pitch=sg13.TAP_PITCH):
 def size(role, stacked=False):
     entry = roles[role]
     if entry.get("ng", 1) != 1:
-        raise SystemExit(f"ota.py: {role} has ng = {entry['ng']}, but only single gates are drawn")
+        sg13.fail(f"ota.py: {role} has ng = {entry['ng']}, but only single gates are drawn")
     if not stacked and entry.get("stack", 1) != 1:
-        raise SystemExit(f"ota.py: {role} is drawn as one device, not a stack of {entry['stack']}")
+        sg13.fail(f"ota.py: {role} is drawn as one device, not a stack of {entry['stack']}")
     return float(entry["w"]), float(entry["l"]), int(entry.get("stack", 1))
 
 
@@ -52,9 +52,9 @@ ndiode = size("ncas_diode", stacked=True)
 # Check what the floorplan assumes
 for first, second, devices in ((tail, sink, "MB and MBP"), (pmirror, pcascode, "the PMOS mirrors and cascodes")):
     if first[0] != second[0]:
-        raise SystemExit(f"ota.py: {devices} share diffusion and need one width, not {first[0]} and {second[0]}")
+        sg13.fail(f"ota.py: {devices} share diffusion and need one width, not {first[0]} and {second[0]}")
 if rdeg[2] % 2:
-    raise SystemExit("ota.py: RDEG needs an even number of segments, so that S1 and S2 end on the same side")
+    sg13.fail("ota.py: RDEG needs an even number of segments, so that S1 and S2 end on the same side")
 print(f"ota.py: drawing from {SIZING}")
 
 drawing = sg13.Drawing("ota")

@@ -1,6 +1,7 @@
 # SG13G2 drawing helpers
 
 import math
+import sys
 
 import pya
 
@@ -13,12 +14,15 @@ LAYERS = {
     "Metal2": (10, 0),
     "Metal3": (30, 0),
     "Metal4": (50, 0),
+    "Metal5": (67, 0),
+    "TopMetal1": (126, 0),
     "NWell": (31, 0),
     "pSD": (14, 0),
     "prBoundary": (189, 0),
 }
-TEXT_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
-METAL_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2}
+TEXT_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25),
+               "TopMetal1": (126, 25)}
+METAL_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2, "TopMetal1": 1.64}
 METAL_SPACE = 0.21
 
 # MOS PCell outline for ng = 1, from its origin at the diffusion's lower left
@@ -36,6 +40,12 @@ PAD_HALF_HEIGHT = 0.1
 TAP_PITCH = 0.34
 TAP_MARGIN = 0.08
 CONTACT = 0.16
+
+
+def fail(message):
+    # Exit with a status of 1, because KLayout ends a script quietly and with status 0 on SystemExit("text")
+    sys.stderr.write(message + "\n")
+    sys.exit(1)
 
 
 def um(value):

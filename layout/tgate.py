@@ -19,7 +19,7 @@ WELL_GAP = 4.2
 def size(role, fingers=False):
     entry = roles[role]
     if entry.get("stack", 1) != 1 or (not fingers and entry.get("ng", 1) != 1):
-        raise SystemExit(f"tgate.py: {role} must be a single device" + ("" if fingers else " with one finger"))
+        sg13.fail(f"tgate.py: {role} must be a single device" + ("" if fingers else " with one finger"))
     return float(entry["w"]), float(entry["l"]), int(entry.get("ng", 1))
 
 
