@@ -6,8 +6,9 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 DEFAULT_ROOT = "/opt/pdk"
-# Same as sign-off's [spice] options: the trapezoidal default stalled on the 25 nA bias node at clock edges
-OPTIONS = "method=gear reltol=1e-4"
+# Same as sign-off's [spice] options: the default 1 pA abstol is coarse against the pA budgets, and the
+# trapezoidal default stalled on the 25 nA bias node at clock edges
+OPTIONS = "method=gear reltol=1e-4 abstol=1e-14"
 
 
 class PdkError(Exception):
