@@ -12,7 +12,7 @@ TEMPLATES := $(wildcard blocks/modulator/templates/*.j2)
 CELLS := ota comparator srlatch dff tgate cmem modulator
 DRAWN := ota comparator srlatch dff tgate cmem modulator
 
-.PHONY: all venvs netlists cells layout extract test signoff check clean
+.PHONY: all venvs netlists cells layout extract test signoff check size clean
 
 all: netlists layout extract
 
@@ -54,6 +54,13 @@ signoff: all
 	signoff run signoff/modulator.toml
 
 check: all test signoff
+
+# Size the modulator at every corner; the journal in build/kokif/size resumes an interrupted study
+TRIALS ?= 100
+WORKERS ?= 1
+SEED ?= 1
+size: $(KOKIF)
+	$(KOKIF) size modulator --trials $(TRIALS) --workers $(WORKERS) --seed $(SEED)
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ TOP_KEYS = {"spec", "cells", "sizing", "parameter", "bench", "search", "target"}
 PARAMETER_KEYS = {"path", "min", "max", "log", "step"}
 BENCH_KEYS = {"name", "template", "stage", "cells", "figures", "samples"}
 SEARCH_KEYS = {"row", "scale"}
-TARGET_KEYS = {"name", "figure", "min", "max", "scale", "about", "samples", "statistic"}
+TARGET_KEYS = {"name", "figure", "min", "max", "scale", "about", "samples", "statistic", "at"}
 
 
 class BlockError(Exception):
@@ -198,7 +198,10 @@ def load(folder, root="."):
             raise BlockError(f"{label} ({name}): samples must be a whole number")
         if (statistic is None) != (samples == 0) or statistic not in (None, *spec_file.STATISTICS):
             raise BlockError(f"{label} ({name}): samples and a statistic ({', '.join(spec_file.STATISTICS)}) go together")
-        row = spec_file.Row(name, figure, low, high, samples=samples, statistic=statistic)
+        at = table.get("at", {})
+        if not isinstance(at, dict) or not all(isinstance(values, list) and values for values in at.values()):
+            raise BlockError(f"{label} ({name}): 'at' must map names to lists of values")
+        row = spec_file.Row(name, figure, low, high, samples=samples, statistic=statistic, at=at)
         targets.append(Bound(name, figure, low, high, _scale(table, f"{label} ({name})", low, high), "target", row))
 
     for bound in search + targets:

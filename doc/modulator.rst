@@ -1,0 +1,189 @@
+Integrate-and-fire modulator
+============================
+
+The modulator integrates the OTA output current on the membrane capacitor
+and fires when the membrane voltage VMEM passes the threshold VTH at a rising
+clock edge. The decision is held by a NAND SR latch, captured on the falling
+edge by a D flip-flop that drives SPIKE for one clock period, and SPIKE
+closes the reset switch that returns VMEM to VRST. For a DC input the rate is
+
+.. code-block:: text
+
+   f = Gm * Vin / (Cmem * Vref),   Vref = VTH - VRST = 65 mV
+
+after the integrator of the reference thesis (Design of a Low Power
+Transmitter for UWB Applications, Section 4.1.3). The schematic is
+``cells/modulator.spice``, rendered from ``blocks/modulator/templates``, and
+its parts are described in ``doc/ota.rst``, ``doc/comparator.rst`` and
+``doc/logic.rst``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Function
+   * - VDDA
+     - 1.2 V for the OTA and its reference
+   * - VDDD
+     - 1.2 V for the comparator and the logic
+   * - VSS
+     - ground and substrate
+   * - VINP, VINN
+     - differential input around VRST
+   * - VRST
+     - reset level and input common mode, 0.6 V
+   * - VTH
+     - threshold, VRST + 65 mV
+   * - IBIAS
+     - 25 nA reference current sunk into the pin, shared by the OTA and the comparator
+   * - CLK
+     - 10 MHz sampling clock
+   * - RSTN
+     - low holds VMEM at VRST and clears the flip-flop
+   * - SPIKE
+     - high for one clock period per firing
+   * - VMEM
+     - membrane node, for observation and forcing
+
+Membrane capacitor
+------------------
+
+Cmem is one cap_cmim plate of 63.25 um by 63.25 um, 6.0 pF nominal, with the
+top plate on VMEM. It is sized at ff, where Gm is highest and the bcs
+capacitors are 10 % low, so that 150 mV integrates over at least 150 clock
+periods. The spike-rate bench measures the whole membrane node at 6.23 pF at
+tt, 6.77 pF at ss and 5.57 pF at ff on the extracted modulator, and one
+firing period at 150 mV and ff takes 166 clock periods.
+
+Layout
+------
+
+``layout/modulator.py`` places the drawn cells and routes them. The OTA sits
+in its own guard ring at the bottom, the comparator and Cmem above it, and the
+logic in a row at the top, more than 70 um from the OTA. VDDA and VDDD have
+separate Metal5 rails. The block measures 104.7 um by 143.8 um (15063 um2,
+against the specification's 20000 um2 stretch row).
+
+Sign-off
+--------
+
+The figures are from ``signoff run signoff/modulator.toml`` on the extracted
+modulator (Magic's extraction, because sign-off refuses the klayout-pex
+netlist, see ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - OTA Gm linearity
+     - within 10 %
+     - -2.84 %
+     - ff
+   * - OTA supply current
+     - 250 nA
+     - 163.5 nA
+     - ss
+   * - Spike-rate error
+     - within 5 %
+     - -2.34 %
+     - ff, 150 mV
+   * - Modulator current
+     - 12 uA
+     - 4.54 uA
+     - ss
+   * - Comparator decision time
+     - 2 ns
+     - 0.56 ns
+     - ss
+   * - Comparator offset sigma
+     - 4 mV
+     - 3.54 mV
+     - tt, 40 samples
+   * - Offset mean plus and minus 3 sigma
+     - within 12 mV
+     - 11.29 mV
+     - tt, 40 samples
+   * - 100 MHz decision (stretch)
+     - 2 ns
+     - missed (a wrong decision)
+     - ff
+   * - Area (stretch)
+     - 20000 um2
+     - 15063 um2
+     -
+   * - Zero-input current (own budget)
+     - 95 pA
+     - 23.2 pA
+     - ss
+   * - Threshold shift (own budget)
+     - -0.33 to 0.75 mV
+     - 0.37 mV
+     - tt, 150 mV
+   * - Reset residual (own budget)
+     - 0.2 mV
+     - 0.18 mV
+     - ff, 30 mV
+
+The comparator offset is larger on the extracted modulator than on the
+schematic, where 40 samples gave a sigma of 2.2 mV. Both offset rows are met,
+but the 3-sigma row with only 0.7 mV of margin. The cause has not been found
+yet. The 100 MHz stretch row is met on the schematic and missed after
+extraction at ff.
+
+Simulation cost
+---------------
+
+One clock period of the extracted modulator costs 0.33 s of one core in
+``spike_rate``, measured over 14 of the 15 runs of an earlier sign-off run
+(7132 clock periods in 2379 s, six runs at a time on eight cores). The plan's
+estimate was 0.1 s. On the schematic the cost is 0.18 s.
+
+.. list-table:: CI budget
+   :header-rows: 1
+
+   * - Step
+     - Core minutes
+     - Minutes on 2 cores
+   * - Install (virtual environments, klayout-pex)
+     - 0.3
+     - 0.3
+   * - pytest
+     - 2
+     - 2
+   * - Render, draw and extract with klayout-pex
+     - 3
+     - 3
+   * - DRC, LVS and extraction in sign-off
+     - 1
+     - 0.5
+   * - ``spike_rate``, 15 runs of one firing period
+     - 50
+     - 25
+   * - ``offset``, 40 trim searches
+     - 16
+     - 8
+   * - ``power``, 3 runs of one firing period at 150 mV
+     - 4
+     - 2
+   * - ``ota_dc``, ``comparator``, ``comparator_fast``
+     - 0.6
+     - 0.3
+   * - Faults
+     - 0.5
+     - 0.5
+   * - Total
+     - about 77
+     - about 42
+
+The bench rows are the run times of each ngspice run of that sign-off run,
+summed by bench (its spec check took 720 s on eight cores, six runs at a time,
+while other work shared the machine). No bench was shortened, because the
+total stays under 50 minutes on two cores, but the margin is small.
+ENOB at tt (10000 periods, about 55 core minutes) is not in CI yet and would
+not fit beside the rest on two cores.

@@ -8,6 +8,7 @@ The same `blocks/NAME/sizing.toml` feeds the schematic (`kokif render`) and the 
 
 | Command | What it does |
 |---|---|
+| `make size` | sizes the modulator with an Optuna study over tt, ss and ff and writes `report.md`, `report.json` and the best feasible `sizing.toml` in `build/kokif/size/modulator/` |
 | `make check` | builds every netlist and layout from source, extracts it with klayout-pex, runs the tests and runs `signoff run signoff/modulator.toml` whole |
 | `make test` | runs the pytest suite |
 
@@ -27,6 +28,12 @@ Other targets that you can use while working:
 `kokif evaluate modulator` renders the block's cells from `blocks/modulator/sizing.toml` (or the file given with `--sizing`), runs kokif's own benches from `blocks/modulator/templates/` at tt, ss and ff in batch ngspice, and prints every row of the specification with its worst value, the corner that bound it and its margin. A failed run or a missing figure counts as a missed row, never as a zero. The command exits with 0 when every search row and design target of `blocks/modulator/block.toml` is met, and with 3 when one is missed. `--json FILE` writes the same table as JSON.
 
 A row's margin is its distance from the nearer limit divided by the limit's size, or by the scale that `block.toml` gives (a limit of zero needs one). Rows with `samples` are scored at tt on that many fixed seeds, with the row's statistic.
+
+## Sizing
+
+`make size` runs `kokif size modulator` with a budget of 100 finished trials (`TRIALS=`), one worker (`WORKERS=`) and seed 1 (`SEED=`). The study lives in an Optuna journal file beside the report, so the same command resumes an interrupted study: trials that a killed worker left running are marked failed, named in the report and queued again, and the study stops when the budget of finished trials is reached. Only a one-worker study repeats exactly. With several workers each seeds its sampler from the study seed and its number, and TPE runs with a constant liar. `--storage postgresql://...` shares one study between machines.
+
+Each trial runs the DC and comparator benches (stage 1) at every corner first. Only a candidate that meets every search row and target of stage 1 goes on to the transient benches (stage 2), which include the 40 fixed offset samples. The report gives every row with its worst value, the corner and input that bound it and its margin, the best value reached for every unmet row and the trial that reached it, the benches that ran and did not with the reason, and the number of simulations and their ngspice time. `kokif report modulator --storage FILE` rewrites it from a study. The committed `blocks/modulator/sizing.toml` changes only with `--write-sizing`.
 
 ## Sign-off
 
