@@ -70,9 +70,10 @@ against the specification's 20000 um2 stretch row).
 Sign-off
 --------
 
-The figures are from ``signoff run signoff/modulator.toml`` on the extracted
-modulator (Magic's extraction, because sign-off refuses the klayout-pex
-netlist, see ``signoff/pending``).
+The figures are from the ``signoff run signoff/modulator.toml`` of ``.ci/run``
+on a clean clone, on the extracted modulator (Magic's extraction, because
+sign-off refuses the klayout-pex netlist, see ``signoff/pending``). That run
+ended with SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +84,7 @@ netlist, see ``signoff/pending``).
      - Where
    * - OTA Gm linearity
      - within 10 %
-     - -2.84 %
+     - -2.85 %
      - ff
    * - OTA supply current
      - 250 nA
@@ -91,7 +92,7 @@ netlist, see ``signoff/pending``).
      - ss
    * - Spike-rate error
      - within 5 %
-     - -2.34 %
+     - -2.35 %
      - ff, 150 mV
    * - Modulator current
      - 12 uA
@@ -119,11 +120,11 @@ netlist, see ``signoff/pending``).
      -
    * - Zero-input current (own budget)
      - 95 pA
-     - 23.2 pA
+     - 23.1 pA
      - ss
    * - Threshold shift (own budget)
      - -0.33 to 0.75 mV
-     - 0.37 mV
+     - 0.38 mV
      - tt, 150 mV
    * - Reset residual (own budget)
      - 0.2 mV
