@@ -1,12 +1,5 @@
 {#- SR latch schematic template -#}
-{%- macro mos(name, d, g, s, b, dev) -%}
-{%- set model = "sg13_lv_" ~ dev.type -%}
-{%- for i in range(dev.stack) -%}
-{%- set top = d if i == 0 else name ~ "_" ~ i -%}
-{%- set bottom = s if i == dev.stack - 1 else name ~ "_" ~ (i + 1) -%}
-X{{ name }}{{ "_" ~ (i + 1) if dev.stack > 1 else "" }} {{ top }} {{ g }} {{ bottom }} {{ b }} {{ model }} w={{ um(dev.w) }} l={{ um(dev.l) }} ng={{ dev.ng }}
-{% endfor -%}
-{%- endmacro -%}
+{%- from "devices.j2" import mos -%}
 * NAND SR latch
 * {{ generated }}
 .subckt srlatch VDDD VSS SN RN Q QN
