@@ -89,7 +89,10 @@ Results
 -------
 
 The figures are from ``signoff sim signoff/modulator.toml BENCH --schematic``
-at each corner. The crossings are ss at -20 C (``--corner ss --at
+at each corner, from the revision in which the benches held the comparator
+alone and the comparator had no output inverters. The benches now hold the
+whole modulator, and ``doc/modulator.rst`` gives their figures after
+extraction. The crossings are ss at -20 C (``--corner ss --at
 temp=-20``, which keeps 1.14 V and wcs passives) and ff at 85 C and 1.14 V
 (``--corner ff --at vdd=1.14 --at temp=85``).
 

@@ -131,11 +131,24 @@ ended with SIGNOFF PASS.
      - 0.18 mV
      - ff, 30 mV
 
-The comparator offset is larger on the extracted modulator than on the
-schematic, where 40 samples gave a sigma of 2.2 mV. Both offset rows are met,
-but the 3-sigma row with only 0.7 mV of margin. The cause has not been found
-yet. The 100 MHz stretch row is met on the schematic and missed after
-extraction at ff.
+The offset sigma of 3.54 mV on the extracted modulator against 2.2 mV on the
+schematic is a sampling effect, not a property of the layout. The flat
+extracted netlist orders its devices differently, so the same 40 seeds draw
+other values for each device. Applying one netlist's draws to the other moved
+each offset by only 0.23 mV (standard deviation over the 40 seeds), and seeds
+20001 to 20040 (``--seed 2``) gave 2.07 mV extracted and 2.52 mV on the
+schematic. A linear fit of the offsets to the device draws puts the true
+sigma near 2.5 mV, led by the preamplifier pair (1.9 mV) and the latch input
+pair divided by the preamplifier gain (1.2 mV). Both offset rows are met, the
+3-sigma row with only 0.7 mV of margin for these 40 seeds.
+
+The 100 MHz stretch row is met on the schematic and missed after extraction
+at ff, where one decision repeats the previous one. The preamplifier output
+settles with a time constant of about 11 ns, as long as the 100 MHz period,
+and couplings of under 1 fF from CLK and from the decision outputs DECP and
+DECN onto its outputs PN and PP act as hysteresis. Moving those couplings to
+ground in the extracted netlist removed the wrong decision. At 10 MHz the
+preamplifier has about five time constants to settle.
 
 Simulation cost
 ---------------

@@ -6,9 +6,8 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 DEFAULT_ROOT = "/opt/pdk"
-# Same as sign-off's [spice] options: the default 1 pA abstol is coarse against the pA budgets, and
-# without the 10 TOhm node shunts the transient stalled now and then on IBIAS and VMEM
-OPTIONS = "method=gear reltol=1e-4 abstol=1e-14 rshunt=1e13"
+# Same as sign-off's [spice] options: without them the transient stalled now and then on IBIAS and VMEM
+OPTIONS = "method=gear reltol=1e-4 rshunt=1e13"
 
 
 class PdkError(Exception):
