@@ -33,8 +33,10 @@ Kokif architecture, section Order of work.
        VTH (0.665 V), with the cascoded mirrors now in ``cells/ota.spice``.
        The schematic figures from ``signoff sim signoff/modulator.toml
        ota_dc --schematic`` are 1.2 / 3.4 pA at tt, 11.2 / 16.2 pA at ss and
-       2.9 / 3.9 pA at ff (at VRST / VTH). The ``[[goal]]`` at 95 pA and
-       ``spike_rate`` at 30 mV at ss come with the modulator in step 4.
+       2.9 / 3.9 pA at ff (at VRST / VTH). On the extracted modulator the
+       stretch row ``zero_input_current`` and its ``[[goal]]`` at 95 pA hold
+       it (23.1 pA worst, at ss), and ``spike_rate`` at 30 mV at ss gave
+       -0.76 % in the clean-clone CI run.
    * - 2
      - Comparator kickback moves the threshold
      - The StrongARM input device takes 7 to 20 fC from VMEM (about 5 pF) at
@@ -62,8 +64,11 @@ Kokif architecture, section Order of work.
        1 ns maximum time step, a CI search over the DC and comparator stages
        with recorded transient figures, and a hard 60-minute limit on the CI
        run.
-     - The measured seconds per clock period of the extracted modulator,
-       recorded with its first run in step 4, and the CI run time.
+     - ``doc/modulator.rst`` gives 0.33 s of one core per clock period of
+       the extracted modulator, measured over its ``spike_rate`` runs, and
+       the CI budget rebuilt from it (about 77 core minutes). ``.ci/run``
+       stops itself after 60 minutes, and took 843 s on a clean clone on
+       eight cores.
    * - 4
      - Gm equation lacks the slope factor
      - The input pair's bulk is the substrate, so the source term is
@@ -75,9 +80,9 @@ Kokif architecture, section Order of work.
      - The slope factor n on the degeneration term, taken from a DC fit of
        the kit model. The fault patch cuts RDEG to a half or less and is
        confirmed at every corner.
-     - The plan's equation now carries n. A pytest holding
-       ``kokif/equations.py`` to ``ota_dc.gm0_ns`` and ``gm_dev_pct`` within
-       5 % at tt, ss and ff comes in step 2. The short-degeneration fault,
+     - ``tests/test_equations.py`` holds ``kokif/equations.py``, with n and
+       the other inputs from a DC fit at the pair's operating point, to
+       ``ota_dc.gm0_ns`` within 1 % and to ``gm_dev_pct`` at tt, ss and ff. The short-degeneration fault,
        with ``signoff sim`` of ``ota_dc`` at ff on the patch, comes in
        step 6.
    * - 5
@@ -89,8 +94,10 @@ Kokif architecture, section Order of work.
      - medium
      - Cmem sized at ff. The rate error is kept as a signed budget at ff and
        150 mV, at ss and 30 mV, and at the ss crossing with bcs passives.
-     - ``spike_rate`` at 150 mV at ff in step 4, and at the ss crossing with
-       bcs passives in the crossing study of step 8.
+     - Cmem is 6.0 pF, and one firing period at 150 mV at ff takes 166
+       clock periods on the extracted modulator. ``spike_rate`` at 150 mV at
+       ff gave -2.35 %, the worst of the row, in the clean-clone CI run. The
+       ss crossing with bcs passives comes in the crossing study of step 8.
    * - 6
      - Reset switch weakest when cold
      - With both terminals of the transmission gate at 0.6 V and 1.14 V of
