@@ -12,7 +12,7 @@ The same `blocks/NAME/sizing.toml` feeds the schematic (`kokif render`) and the 
 | `make check` | builds every netlist and layout from source, extracts it with klayout-pex, runs the tests and runs `signoff run signoff/modulator.toml` whole |
 | `make test` | runs the pytest suite |
 
-Both create the virtual environments on first use: `.venv` (Python 3.11, kokif and pytest) and `.venv-pex` (Python 3.12, klayout-pex). `.ci/run` calls `make test` and then builds and signs off as `make check` does, with a hard limit of 60 minutes.
+They create the virtual environments on first use: `.venv` (Python 3.11, kokif, Optuna and pytest) and `.venv-pex` (Python 3.12, klayout-pex). `.ci/run` calls `make test` and then builds and signs off as `make check` does, with a hard limit of 60 minutes.
 
 Other targets that you can use while working:
 
@@ -39,7 +39,15 @@ Each trial runs the DC and comparator benches (stage 1) at every corner first. O
 
 The project needs the `signoff` command, which is installed on the design machines and tested apart from this project. It runs the kit's DRC and LVS, the extraction check and the hand-written benches in `benches/` at every corner of the specification, and prints a verdict as its last line. Only a last line of `SIGNOFF PASS` means that a block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell and fault that is not met or not built yet, with its reason.
 
-The specification is `signoff/modulator.limits.toml`, a locked copy that the project never edits.
+The specification is `signoff/modulator.limits.toml`, a locked copy that the project never edits. `signoff/modulator.toml` adds three stretch rows of the project's own for the design budgets that no row of the specification names (zero-input current, threshold shift and reset residual), each held by a `[[goal]]`.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| `doc/modulator.rst` | the block, its sign-off figures, simulation cost and CI budget |
+| `doc/ota.rst`, `doc/comparator.rst`, `doc/logic.rst` | the cells |
+| `doc/design_review.rst` | the review of the plan and the test or run that covers each finding |
 
 ## Tools
 
@@ -49,4 +57,4 @@ The specification is `signoff/modulator.limits.toml`, a locked copy that the pro
 | KLayout 0.30 with the kit's SG13_dev PCells | layout |
 | klayout-pex (`kpex`, 2.5D engine) | parasitic extraction |
 | `signoff` | DRC, LVS, extraction check, benches at every corner |
-| Python 3.11 with Jinja2 and pytest | kokif and its tests |
+| Python 3.11 with Jinja2, Optuna 5 and pytest | kokif and its tests |
