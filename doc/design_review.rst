@@ -64,10 +64,10 @@ Kokif architecture, section Order of work.
        1 ns maximum time step, a CI search over the DC and comparator stages
        with recorded transient figures, and a hard 60-minute limit on the CI
        run.
-     - ``doc/modulator.rst`` gives 0.33 s of one core per clock period of
+     - ``doc/modulator.rst`` gives 0.16 s of one core per clock period of
        the extracted modulator, measured over its ``spike_rate`` runs, and
-       the CI budget rebuilt from it (about 77 core minutes). ``.ci/run``
-       stops itself after 60 minutes, and took 843 s on a clean clone on
+       the CI budget rebuilt from it (about 35 core minutes). ``.ci/run``
+       stops itself after 60 minutes, and took 416 s on a clean clone on
        eight cores.
    * - 4
      - Gm equation lacks the slope factor
@@ -96,7 +96,7 @@ Kokif architecture, section Order of work.
        150 mV, at ss and 30 mV, and at the ss crossing with bcs passives.
      - Cmem is 6.0 pF, and one firing period at 150 mV at ff takes 166
        clock periods on the extracted modulator. ``spike_rate`` at 150 mV at
-       ff gave -2.35 %, the worst of the row, in the clean-clone CI run. The
+       ff gave -2.36 %, the worst of the row, in the clean-clone CI run. The
        ss crossing with bcs passives comes in the crossing study of step 8.
    * - 6
      - Reset switch weakest when cold

@@ -92,7 +92,7 @@ ended with SIGNOFF PASS.
      - ss
    * - Spike-rate error
      - within 5 %
-     - -2.35 %
+     - -2.36 %
      - ff, 150 mV
    * - Modulator current
      - 12 uA
@@ -153,10 +153,11 @@ preamplifier has about five time constants to settle.
 Simulation cost
 ---------------
 
-One clock period of the extracted modulator costs 0.33 s of one core in
-``spike_rate``, measured over 14 of the 15 runs of an earlier sign-off run
-(7132 clock periods in 2379 s, six runs at a time on eight cores). The plan's
-estimate was 0.1 s. On the schematic the cost is 0.18 s.
+One clock period of the extracted modulator costs 0.16 s of one core in
+``spike_rate``, measured over the 15 runs of the clean-clone CI run (7406
+clock periods in 1202 s, eight runs at a time on eight cores). The plan's
+estimate was 0.1 s. An earlier sign-off run with an abstol of 1e-14 cost
+0.33 s per period.
 
 .. list-table:: CI budget
    :header-rows: 1
@@ -168,36 +169,34 @@ estimate was 0.1 s. On the schematic the cost is 0.18 s.
      - 0.3
      - 0.3
    * - pytest
-     - 2
-     - 2
+     - 1
+     - 1
    * - Render, draw and extract with klayout-pex
      - 3
      - 3
    * - DRC, LVS and extraction in sign-off
-     - 1
      - 0.5
-   * - ``spike_rate``, 15 runs of one firing period
-     - 50
-     - 25
-   * - ``offset``, 40 trim searches
-     - 16
-     - 8
-   * - ``power``, 3 runs of one firing period at 150 mV
-     - 4
-     - 2
-   * - ``ota_dc``, ``comparator``, ``comparator_fast``
-     - 0.6
      - 0.3
+   * - ``spike_rate``, 15 runs of one firing period
+     - 20
+     - 10
+   * - ``offset``, 40 trim searches
+     - 8
+     - 4
+   * - ``power``, 3 runs of one firing period at 150 mV
+     - 1.8
+     - 0.9
+   * - ``ota_dc``, ``comparator``, ``comparator_fast``
+     - 0.3
+     - 0.2
    * - Faults
-     - 0.5
-     - 0.5
+     - 0.3
+     - 0.3
    * - Total
-     - about 77
-     - about 42
+     - about 35
+     - about 20
 
-The bench rows are the run times of each ngspice run of that sign-off run,
-summed by bench (its spec check took 720 s on eight cores, six runs at a time,
-while other work shared the machine). No bench was shortened, because the
-total stays under 50 minutes on two cores, but the margin is small.
-ENOB at tt (10000 periods, about 55 core minutes) is not in CI yet and would
-not fit beside the rest on two cores.
+The bench rows are the run times of each ngspice run of that CI run, summed
+by bench. The whole ``.ci/run`` took 416 s on eight cores. It has not been
+timed on two cores, and no bench needed to be shortened. ENOB at tt (10000
+periods, about 27 core minutes at this cost) is not in CI yet.
