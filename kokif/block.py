@@ -50,11 +50,11 @@ class Bound:
 
     @property
     def bench(self):
-        return self.figure.split(".", 1)[0]
+        return spec_file.split_figure(self.figure)[0]
 
     @property
     def value_name(self):
-        return self.figure.split(".", 1)[1]
+        return spec_file.split_figure(self.figure)[1]
 
     def scales(self):
         """(low scale, high scale): the given scale, or else each limit's size."""

@@ -17,6 +17,12 @@ class SpecError(Exception):
     pass
 
 
+def split_figure(figure):
+    """(bench, value name) of a figure written BENCH.NAME."""
+    bench, _, name = figure.partition(".")
+    return bench, name
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -43,11 +49,11 @@ class Row:
 
     @property
     def bench(self):
-        return self.figure.split(".", 1)[0]
+        return split_figure(self.figure)[0]
 
     @property
     def value_name(self):
-        return self.figure.split(".", 1)[1]
+        return split_figure(self.figure)[1]
 
     def points(self):
         """Every combination of the row's at values, as tuples of (name, value)."""

@@ -18,10 +18,7 @@ SHIFT = 1.0
 
 
 def size(role):
-    entry = roles[role]
-    if entry.get("ng", 1) != 1 or entry.get("stack", 1) != 1:
-        sg13.fail(f"dff.py: {role} must be a single device with one finger")
-    return float(entry["w"]), float(entry["l"])
+    return sg13.single_size(roles, role, "dff.py")
 
 
 def extent(lengths):

@@ -48,6 +48,14 @@ def fail(message):
     sys.exit(1)
 
 
+def single_size(roles, role, script):
+    """(w, l) of a role that must be one device with one finger."""
+    entry = roles[role]
+    if entry.get("ng", 1) != 1 or entry.get("stack", 1) != 1:
+        fail(f"{script}: {role} must be a single device with one finger")
+    return float(entry["w"]), float(entry["l"])
+
+
 def um(value):
     return f"{round(value, 4):g}u"
 

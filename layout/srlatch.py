@@ -15,10 +15,7 @@ GAP = 0.6
 
 
 def size(role):
-    entry = roles[role]
-    if entry.get("ng", 1) != 1 or entry.get("stack", 1) != 1:
-        sg13.fail(f"srlatch.py: {role} must be a single device with one finger")
-    return float(entry["w"]), float(entry["l"])
+    return sg13.single_size(roles, role, "srlatch.py")
 
 
 # Read the sizing
