@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import spec as spec_file
 
-TOP_KEYS = {"spec", "cells", "sizing", "parameter", "bench", "search", "target"}
+TOP_KEYS = {"spec", "cells", "sizing", "conditions", "parameter", "bench", "search", "target"}
 PARAMETER_KEYS = {"path", "min", "max", "log", "step"}
 BENCH_KEYS = {"name", "template", "stage", "cells", "figures", "samples"}
 SEARCH_KEYS = {"row", "scale"}
@@ -72,6 +72,7 @@ class Block:
     benches: dict
     search: list
     targets: list = field(default_factory=list)
+    conditions: dict = field(default_factory=dict)
 
     def bounds(self):
         """Every bound that decides feasibility: the search rows, then the design targets."""
@@ -132,6 +133,12 @@ def load(folder, root="."):
     cells = tables.get("cells", [])
     if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
         raise BlockError(f"{where}: 'cells' must be a list of cell names")
+
+    conditions = tables.get("conditions", {})
+    if not isinstance(conditions, dict):
+        raise BlockError(f"{where}: [conditions] is not a table")
+    for key in conditions:
+        _real(conditions, key, f"{where}: [conditions]")
 
     parameters = []
     for number, table in enumerate(tables.get("parameter", []), 1):
@@ -211,4 +218,4 @@ def load(folder, root="."):
             raise BlockError(f"{where}: {bound.kind} {bound.name} reads {bound.figure}, which bench {bound.bench} does not print")
 
     sizing = folder / tables.get("sizing", "sizing.toml")
-    return Block(folder.name, folder, spec, tuple(cells), sizing, parameters, benches, search, targets)
+    return Block(folder.name, folder, spec, tuple(cells), sizing, parameters, benches, search, targets, conditions)

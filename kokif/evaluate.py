@@ -43,7 +43,8 @@ def deck(block, tables, corner_name, bench_name, point, seed):
     stamp = "rendered by kokif evaluate"
     cells = "\n".join(render.cell_text(block.folder, tables, cell, stamp) for cell in bench.cells)
     return render.bench_text(block.folder, bench.template, header=pdk.header(corner, block.spec.kit, seed=seed),
-                             cells=cells, sizing=tables, point=_point_values(point), seed=seed, corner=corner)
+                             cells=cells, sizing=tables, point=_point_values(point), seed=seed, corner=corner,
+                             conditions=block.conditions)
 
 
 def _run_one(text, folder, wanted, kit):
