@@ -78,6 +78,10 @@ class Block:
         """Every bound that decides feasibility: the search rows, then the design targets."""
         return self.search + self.targets
 
+    def unscored(self):
+        """Binding rows of the specification whose bench the block does not describe."""
+        return [row for row in self.spec.binding() if spec_file.split_figure(row.figure)[0] not in self.benches]
+
     def rows(self):
         """Every row of the specification as a bound, with the search scale where one is given."""
         given = {bound.name: bound for bound in self.search}

@@ -6,7 +6,7 @@ import os
 import shutil
 from pathlib import Path
 
-from . import ngspice, pdk, render, score, sizing as sizing_file
+from . import ngspice, pdk, render, score
 
 LAYOUT_FIGURES = ("area_um2", "width_um", "height_um")
 
@@ -37,12 +37,12 @@ def plan(block, stages=None):
     return sorted(wanted, key=lambda key: (wanted[key], key[1], key[0], key[2], key[3]))
 
 
-def deck(block, tables, corner_name, bench_name, point, seed):
+def deck(block, tables, corner_name, bench_name, point, seed, where="sizing"):
     corner = block.spec.corner(corner_name)
     bench = block.benches[bench_name]
     stamp = "rendered by kokif evaluate"
-    cells = "\n".join(render.cell_text(block.folder, tables, cell, stamp) for cell in bench.cells)
-    return render.bench_text(block.folder, bench.template, header=pdk.header(corner, block.spec.kit, seed=seed),
+    cells = "\n".join(render.cell_text(block.folder, tables, cell, stamp, where) for cell in bench.cells)
+    return render.bench_text(block.folder, bench.template, where, header=pdk.header(corner, block.spec.kit, seed=seed),
                              cells=cells, sizing=tables, point=_point_values(point), seed=seed, corner=corner,
                              conditions=block.conditions)
 
@@ -56,22 +56,24 @@ def _run_one(text, folder, wanted, kit):
         return score.Run(error=str(error))
 
 
-def run(block, tables, folder, jobs=1, stages=None, echo=print):
+def run(block, tables, folder, jobs=1, stages=None, echo=print, where="sizing"):
     """Render and run every bench run that the block needs; a failed run is kept with its reason."""
+    # Check the tools and render every deck before the old run folder is cleared
+    pdk.kit_folder(block.spec.kit)
+    ngspice.executable()
+    keys = plan(block, stages)
+    decks = {key: deck(block, tables, *key, where=where) for key in keys}
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    pdk.check_kit(block.spec.kit)
-    ngspice.executable()
-    keys = plan(block, stages)
+
     runs = {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {}
         for key in keys:
-            text = deck(block, tables, *key)
             wanted = block.benches[key[1]].figures
-            futures[pool.submit(_run_one, text, folder / _folder_name(*key), wanted, block.spec.kit)] = key
+            futures[pool.submit(_run_one, decks[key], folder / _folder_name(*key), wanted, block.spec.kit)] = key
         for done in concurrent.futures.as_completed(futures):
             key = futures[done]
             runs[key] = done.result()
@@ -80,9 +82,9 @@ def run(block, tables, folder, jobs=1, stages=None, echo=print):
     return runs
 
 
-def evaluate(block, tables, folder, jobs=1, echo=print, stages=None):
+def evaluate(block, tables, folder, jobs=1, echo=print, stages=None, where="sizing"):
     """Runs and outcomes of every row and target; rows whose bench the block lacks are violations that say so."""
-    runs = run(block, tables, folder, jobs, stages=stages, echo=echo)
+    runs = run(block, tables, folder, jobs, stages=stages, echo=echo, where=where)
     outcomes = score.score(block.rows() + block.targets, runs, block.spec)
     for outcome in outcomes:
         if outcome.bound.bench not in block.benches:
@@ -90,11 +92,6 @@ def evaluate(block, tables, folder, jobs=1, echo=print, stages=None):
                     else f"the block has no bench {outcome.bound.bench} yet")
             outcome.values = [score.Value(outcome.bound.name, "", (), None, -math.inf, note)]
     return runs, outcomes
-
-
-def read_sizing(path):
-    tables = sizing_file.read(path)
-    return tables
 
 
 def default_jobs():

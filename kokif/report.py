@@ -89,6 +89,10 @@ def collect(study, block=None, storage=""):
     listed = study.user_attrs.get("failed_on_start", [])
     if not isinstance(listed, list) or not all(isinstance(entry, dict) for entry in listed):
         raise ReportError(f"study {study.study_name}: its list of trials failed on start is garbled")
+    interruptions = study.user_attrs.get("interruptions", [])
+    if not isinstance(interruptions, list) or not all(isinstance(entry, dict) and isinstance(entry.get("trials"), list)
+                                                      for entry in interruptions):
+        raise ReportError(f"study {study.study_name}: its list of interruptions is garbled")
     scored = [trial for trial in trials if trial.state == TrialState.COMPLETE and search.bounds_of(trial, search=False)]
     states = Counter(trial.state.name.lower() for trial in trials)
     data = {
@@ -98,15 +102,21 @@ def collect(study, block=None, storage=""):
         "command": study.user_attrs.get("command"),
         "seed": study.user_attrs.get("seed"),
         "budget": study.user_attrs.get("budget"),
-        "trials": {"finished": sum(trial.state in search.FINISHED for trial in trials),
+        "trials": {"finished": sum(search.ended(trial) for trial in trials),
+                   "interrupted": sum(bool(trial.user_attrs.get("interrupted")) for trial in trials),
                    "feasible": sum(search.is_feasible(trial) for trial in trials),
                    **{state: states.get(state, 0) for state in ("complete", "pruned", "fail", "running", "waiting")}},
         "best": None,
         "unmet": [],
         "benches": {},
         "failed_on_start": [],
+        "interruptions": interruptions,
+        "stopped": [{"trial": trial.number, "reason": trial.user_attrs["interrupted"],
+                     "simulations": trial.user_attrs.get("simulations", 0),
+                     "ngspice_seconds": trial.user_attrs.get("ngspice_seconds", 0.0)}
+                    for trial in trials if trial.user_attrs.get("interrupted")],
         "failed": [{"trial": trial.number, "error": trial.user_attrs.get("error", "")}
-                   for trial in trials if trial.state == TrialState.FAIL],
+                   for trial in trials if trial.state == TrialState.FAIL and not trial.user_attrs.get("interrupted")],
         "simulations": sum(trial.user_attrs.get("simulations", 0) for trial in trials),
         "ngspice_seconds": round(sum(trial.user_attrs.get("ngspice_seconds", 0.0) for trial in trials), 3),
     }
@@ -158,12 +168,16 @@ def markdown(data):
     lines = [f"# Sizing report for {data['block'] or data['study']}", ""]
     budget = f" of a budget of {data['budget']}" if data["budget"] is not None else ""
     plural = "" if trials["finished"] == 1 else "s"
-    lines.append(f"Study `{data['study']}` in `{data['storage']}` holds {trials['finished']} finished trial{plural}{budget}, "
+    lines.append(f"Study `{data['study']}` in `{data['storage']}` holds {trials['finished']} ended trial{plural}{budget}, "
                  f"started with seed {data['seed']}. {trials['feasible']} of them meet every search row and target. "
                  f"It has {trials['complete']} complete, {trials['fail']} failed, {trials['pruned']} pruned, "
                  f"{trials['running']} running and {trials['waiting']} waiting trials.")
     if data["command"]:
         lines.append(f"It was last started with `{data['command']}`.")
+    if data["stopped"]:
+        count = len(data["stopped"])
+        lines.append(f"The study was interrupted, and {count} trial{'' if count == 1 else 's'} stopped before "
+                     f"{'its' if count == 1 else 'their'} end (see Interruptions).")
     lines.append("")
 
     best = data["best"]
@@ -225,14 +239,26 @@ def markdown(data):
             lines.append(f"| {entry['trial']} | {queued} | {entry['queued_state'] or '-'} |")
         lines.append("")
 
+    if data["stopped"]:
+        signals = ", ".join(entry.get("signal", "?") for entry in data["interruptions"]) or "none"
+        lines += ["## Interruptions", "",
+                  f"Signals that stopped the study: {signals}. Each trial below was stopped before it ended, marked "
+                  "failed and queued again, and does not count against the budget. Its simulations are those that "
+                  "ended before it was stopped, and they are counted in the totals below.", "",
+                  "| Trial | Stopped | Simulations | ngspice s |", "|---|---|---|---|"]
+        lines += [f"| {entry['trial']} | {_cell(entry['reason'])} | {entry['simulations']} | {entry['ngspice_seconds']:.1f} |"
+                  for entry in data["stopped"]]
+        lines.append("")
+
     if data["failed"]:
         lines += ["## Failed trials", "", "| Trial | Error |", "|---|---|"]
         lines += [f"| {entry['trial']} | {_cell(entry['error'] or '-')} |" for entry in data["failed"]]
         lines.append("")
 
+    stopped = sum(entry["simulations"] for entry in data["stopped"])
     lines += ["## Simulations", "",
               f"The study ran {data['simulations']} ngspice simulations, which took {data['ngspice_seconds']:.1f} s "
-              "of ngspice time summed over the runs.", ""]
+              f"of ngspice time summed over the runs. {stopped} of them belong to stopped trials.", ""]
     return "\n".join(lines)
 
 

@@ -19,7 +19,7 @@ from optuna.storages import JournalStorage, RDBStorage
 from optuna.storages.journal import JournalFileBackend
 from optuna.trial import TrialState
 
-from . import evaluate, score, sizing as sizing_file, table
+from . import evaluate, processes, score, sizing as sizing_file, table
 
 JOURNAL = "study.journal"
 LOCK = "study.lock"
@@ -94,18 +94,23 @@ def candidate(tables, values):
 
 # Block evaluation
 
-def ngspice_seconds(folder):
+def ngspice_seconds(folder, pattern="*/run.log"):
     """Summed ngspice time of the run folders below folder.
 
     ngspice.run copies .spiceinit just before it starts ngspice and writes run.log as soon as
     ngspice ends, so the two modification times bracket each run without changing the runner.
     """
     total = 0.0
-    for log in Path(folder).glob("*/run.log"):
+    for log in Path(folder).glob(pattern):
         start = log.parent / ".spiceinit"
         if start.exists():
             total += max(0.0, log.stat().st_mtime - start.stat().st_mtime)
     return total
+
+
+def spent(folder):
+    """Simulations that ended in a trial's folder, and their ngspice seconds; a run still going has no log."""
+    return len(list(Path(folder).glob("**/run.log"))), ngspice_seconds(folder, "**/run.log")
 
 
 def missed(outcomes):
@@ -131,7 +136,8 @@ class BlockEvaluator:
 
     def run_stage(self, stage, tables, folder):
         """Runs of one stage, and the number of simulations and their ngspice seconds."""
-        runs = evaluate.run(self.block, tables, folder, self.jobs, stages={stage}, echo=lambda line: None)
+        runs = evaluate.run(self.block, tables, folder, self.jobs, stages={stage}, echo=lambda line: None,
+                            where=f"{self.block.sizing} with the trial's parameters")
         return runs, len(runs), ngspice_seconds(folder)
 
     def __call__(self, values, folder):
@@ -245,8 +251,13 @@ def record(trial, result):
     return finite(worst)
 
 
+def ended(trial):
+    """Whether a trial ran to its end; a trial stopped by an interruption is queued again and does not count."""
+    return trial.state in FINISHED and not trial.user_attrs.get("interrupted")
+
+
 def _claim(study, parameters, budget, lock):
-    """Start a trial if the budget has room, counting finished and running trials under a file lock.
+    """Start a trial if the budget has room, counting ended and running trials under a file lock.
 
     The lock holds only for workers that share the run folder; machines that share an RDB study
     each hold their own, so together they can pass the budget by one trial per extra machine.
@@ -254,7 +265,7 @@ def _claim(study, parameters, budget, lock):
     with open(lock, "a") as handle:
         fcntl.flock(handle, fcntl.LOCK_EX)
         trials = study.get_trials(deepcopy=False)
-        taken = sum(trial.state in FINISHED or trial.state == TrialState.RUNNING for trial in trials)
+        taken = sum(ended(trial) or trial.state == TrialState.RUNNING for trial in trials)
         if taken >= budget:
             return None, None
         trial = study.ask()
@@ -302,7 +313,7 @@ def worst_row(trial):
 
 def progress(study, budget, worker, echo):
     trials = study.get_trials(deepcopy=False)
-    finished = sum(trial.state in FINISHED for trial in trials)
+    finished = sum(ended(trial) for trial in trials)
     feasible = sum(is_feasible(trial) for trial in trials)
     line = f"kokif size: {finished}/{budget} trials, {feasible} feasible"
     best = best_trial(trials)
@@ -356,20 +367,44 @@ def alive(trial):
     return True
 
 
-def fail_stale(study, storage, echo=say):
+def _fail_and_requeue(study, storage, folder, trials, reason):
+    """Mark trials failed as interrupted, with the simulations they finished, and queue their parameters again."""
+    for trial in trials:
+        simulations, seconds = spent(Path(folder) / "trials" / f"{trial.number:05d}")
+        storage.set_trial_user_attr(trial._trial_id, "error", reason)
+        storage.set_trial_user_attr(trial._trial_id, "interrupted", reason)
+        storage.set_trial_user_attr(trial._trial_id, "simulations", simulations)
+        storage.set_trial_user_attr(trial._trial_id, "ngspice_seconds", round(seconds, 3))
+        storage.set_trial_state_values(trial._trial_id, TrialState.FAIL)
+        study.enqueue_trial(trial.params, user_attrs={"requeued_from": trial.number})
+
+
+def fail_stale(study, storage, folder, echo=say):
     """Mark trials left running by a dead worker failed, list them in the study and queue their parameters again."""
     stale = [trial for trial in study.get_trials(deepcopy=False, states=(TrialState.RUNNING,)) if not alive(trial)]
     if not stale:
         return []
+    _fail_and_requeue(study, storage, folder, stale, "left running by a worker that ended")
     listed = list(study.user_attrs.get("failed_on_start", []))
     for trial in stale:
-        storage.set_trial_user_attr(trial._trial_id, "error", "left running by a worker that ended")
-        storage.set_trial_state_values(trial._trial_id, TrialState.FAIL)
-        study.enqueue_trial(trial.params, user_attrs={"requeued_from": trial.number})
         listed.append({"trial": trial.number, "params": trial.params})
         echo(f"kokif size: trial {trial.number} was left running by a worker that ended; marked failed and queued again")
     study.set_user_attr("failed_on_start", listed)
     return [trial.number for trial in stale]
+
+
+def fail_interrupted(study, storage, folder, signal_name, echo=say):
+    """After an interruption, mark the trials of this machine's stopped workers failed and queue them again."""
+    study = optuna.load_study(study_name=study.study_name, storage=storage)
+    stopped = [trial for trial in study.get_trials(deepcopy=False, states=(TrialState.RUNNING,))
+               if trial.user_attrs.get("host") == socket.gethostname() and not alive(trial)]
+    _fail_and_requeue(study, storage, folder, stopped, f"stopped by {signal_name}")
+    for trial in stopped:
+        echo(f"kokif size: trial {trial.number} was stopped by {signal_name}; marked failed and queued again")
+    listed = list(study.user_attrs.get("interruptions", []))
+    listed.append({"signal": signal_name, "trials": [trial.number for trial in stopped]})
+    study.set_user_attr("interruptions", listed)
+    return [trial.number for trial in stopped]
 
 
 def run_study(evaluator, parameters, folder, budget, workers=1, seed=0, storage=None, name="kokif", attrs=None,
@@ -392,33 +427,40 @@ def run_study(evaluator, parameters, folder, budget, workers=1, seed=0, storage=
     for key, value in (attrs or {}).items():
         study.set_user_attr(key, value)
 
-    failed = fail_stale(study, handle, echo)
+    failed = fail_stale(study, handle, folder, echo)
     start = len(study.get_trials(deepcopy=False))
-    echo(f"kokif size: study {name} in {storage}, {workers} worker(s), seed {seed}, budget {budget} finished trials, "
+    echo(f"kokif size: study {name} in {storage}, {workers} worker(s), seed {seed}, budget {budget} ended trials, "
          f"{start} trial(s) already in it")
 
     # Start the workers, each with a sampler seed of its own
-    lost = []
+    lost, started = [], []
     arguments = [(evaluator, parameters, storage, name, folder, budget, worker_seed(seed, start, worker), worker, workers)
                  for worker in range(workers)]
-    if workers == 1:
-        try:
-            work(*arguments[0], echo=echo)
-        except Exception as error:
-            lost.append(0)
-            echo(f"kokif size: worker 0 stopped on {type(error).__name__}: {error}")
-    else:
-        context = multiprocessing.get_context("spawn")
-        processes = [context.Process(target=work, args=one) for one in arguments]
-        for process in processes:
-            process.start()
-        for worker, process in enumerate(processes):
-            process.join()
-            if process.exitcode != 0:
-                lost.append(worker)
-                echo(f"kokif size: worker {worker} ended with exit code {process.exitcode}")
+    try:
+        with processes.stopped_on_signals():
+            if workers == 1:
+                try:
+                    work(*arguments[0], echo=echo)
+                except Exception as error:
+                    lost.append(0)
+                    echo(f"kokif size: worker 0 stopped on {type(error).__name__}: {error}")
+            else:
+                context = multiprocessing.get_context("spawn")
+                started += [context.Process(target=work, args=one) for one in arguments]
+                for process in started:
+                    process.start()
+                for worker, process in enumerate(started):
+                    process.join()
+                    if process.exitcode != 0:
+                        lost.append(worker)
+                        echo(f"kokif size: worker {worker} ended with exit code {process.exitcode}")
+    except processes.Interrupted as stop:
+        echo(f"kokif size: {stop}; every worker and simulation of this study on this machine was stopped")
+        for process in started:
+            process.join(timeout=10)
+        fail_interrupted(study, handle, folder, stop.name, echo)
+        raise
 
     study = load_study(storage, name)
     trials = study.get_trials(deepcopy=False)
-    return Summary(study, sum(trial.state in FINISHED for trial in trials), sum(is_feasible(trial) for trial in trials),
-                   failed, lost)
+    return Summary(study, sum(ended(trial) for trial in trials), sum(is_feasible(trial) for trial in trials), failed, lost)

@@ -140,7 +140,7 @@ def test_trial_left_running_is_listed(tmp_path):
     add(study, tmp_path, 2.0, {})
     study.add_trial(optuna.trial.create_trial(state=TrialState.RUNNING, params={WIDTH: 5.0},
                                               distributions={WIDTH: FloatDistribution(1.0, 8.0)}))
-    assert search.fail_stale(study, search.open_storage(storage), echo=print) == [1]
+    assert search.fail_stale(study, search.open_storage(storage), tmp_path, echo=print) == [1]
     data = report.write(study, tmp_path, MODULATOR, storage)
     assert data["failed_on_start"] == [{"trial": 1, "params": {WIDTH: 5.0}, "queued_as": 2, "queued_state": "waiting"}]
     assert data["trials"]["running"] == 0 and data["trials"]["fail"] == 1
@@ -198,9 +198,13 @@ def test_size_command_writes_report_and_generated_sizing(tmp_path, monkeypatch, 
     committed = MODULATOR.sizing.read_bytes()
     monkeypatch.setattr(search, "BlockEvaluator", lambda block, jobs: Recorded({}))
     status = cli.main(["size", "modulator", "--trials", "3", "--seed", "4", "--folder", str(tmp_path)])
-    printed = capsys.readouterr().out
-    print(printed)
-    assert status == 0
+    captured = capsys.readouterr()
+    printed = captured.out
+    print(printed, captured.err)
+
+    # The row without a bench fails the command, which still writes its report and sizing
+    assert status == 3
+    assert "binding row ota_input_offset is not scored" in captured.err
     assert printed.count("kokif size: ") == 4 and "3/3 trials, 3 feasible" in printed
     folder = tmp_path / "modulator"
     data = json.loads((folder / "report.json").read_text())

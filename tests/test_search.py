@@ -58,7 +58,7 @@ def states(study):
 
 
 def finished(study):
-    return sum(len(numbers) for state, numbers in states(study).items() if state in search.FINISHED)
+    return sum(search.ended(trial) for trial in study.get_trials(deepcopy=False))
 
 
 # Parallel start-up trials
@@ -107,24 +107,26 @@ def test_killed_worker_is_failed_queued_again_and_budget_kept(tmp_path):
     assert states(first.study)[TrialState.RUNNING] == [hang]
     assert first.finished == budget - 1
 
-    # Resume with the same budget
+    # Resume with the same budget: the killed trial is failed, queued again and run, and does not count
     second = search.run_study(Analytic(), PARAMETERS, tmp_path, budget, workers=2, seed=11)
     found = states(second.study)
-    print(f"after the resume: failed {found[TrialState.FAIL]}, waiting {found[TrialState.WAITING]}, {second.finished} finished")
+    print(f"after the resume: failed {found[TrialState.FAIL]}, waiting {found[TrialState.WAITING]}, {second.finished} ended")
     assert second.failed_on_start == [hang]
-    assert found[TrialState.RUNNING] == []
+    assert found[TrialState.RUNNING] == [] and found[TrialState.FAIL] == [hang]
     assert second.finished == finished(second.study) == budget
     data = report.collect(second.study)
     assert [entry["trial"] for entry in data["failed_on_start"]] == [hang]
-    assert data["failed_on_start"][0]["queued_state"] == "waiting"
-
-    # A larger budget runs the queued copy first, and no start-up trial is replayed
-    third = search.run_study(Analytic(), PARAMETERS, tmp_path, budget + 2, workers=2, seed=11)
-    trials = third.study.get_trials(deepcopy=False)
+    assert data["failed_on_start"][0]["queued_state"] == "complete"
+    assert [entry["trial"] for entry in data["stopped"]] == [hang]
+    trials = second.study.get_trials(deepcopy=False)
     killed = next(trial for trial in trials if trial.number == hang)
     copy = next(trial for trial in trials if trial.user_attrs.get("requeued_from") == hang)
     print(f"trial {hang} queued again as trial {copy.number}, now {copy.state.name}")
     assert copy.state == TrialState.COMPLETE and copy.params == killed.params
+
+    # A larger budget adds new trials, and no start-up trial is replayed
+    third = search.run_study(Analytic(), PARAMETERS, tmp_path, budget + 2, workers=2, seed=11)
+    trials = third.study.get_trials(deepcopy=False)
     others = [trial for trial in trials if trial.number not in (hang, copy.number)]
     assert len(set(parameter_sets(others))) == len(others)
     assert third.finished == budget + 2 and not states(third.study)[TrialState.RUNNING]
