@@ -25,13 +25,20 @@ Other targets that you can use while working:
 
 ## Scoring a sizing
 
-`kokif evaluate modulator` renders the block's cells from `blocks/modulator/sizing.toml` (or the file given with `--sizing`), runs kokif's own benches from `blocks/modulator/templates/` at tt, ss and ff in batch ngspice, and prints every row of the specification with its worst value, the corner that bound it and its margin. A failed run or a missing figure counts as a missed row, never as a zero. The command exits with 0 when every search row and design target of `blocks/modulator/block.toml` is met, and with 3 when one is missed. `--json FILE` writes the same table as JSON.
+`kokif evaluate modulator` renders the block's cells from `blocks/modulator/sizing.toml` (or the file given with `--sizing`), runs kokif's own benches from `blocks/modulator/templates/` at tt, ss and ff in batch ngspice, and prints every row of the specification with its worst value, the corner that bound it and its margin. A failed run or a missing figure counts as a missed row, never as a zero. `--json FILE` writes the same table as JSON. Bench levels (VRST, Vref and the clock) come from the `[conditions]` table of `block.toml` and the corner's supply.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | every search row and design target is met, and every binding row of the specification is scored |
+| 1 | the command could not run: an unreadable block, sizing or template, a device that a cell needs and the sizing lacks, or a missing ngspice or kit (checked before any earlier output is cleared) |
+| 3 | a row or target is missed, or a binding row is not scored because the block describes no bench for it (the row is named) |
+| 130, 143 | stopped by SIGINT or SIGTERM, with every worker and ngspice run below the command |
 
 A row's margin is its distance from the nearer limit divided by the limit's size, or by the scale that `block.toml` gives (a limit of zero needs one). Rows with `samples` are scored at tt on that many fixed seeds, with the row's statistic.
 
 ## Sizing
 
-`make size` runs `kokif size modulator` with a budget of 100 finished trials (`TRIALS=`), one worker (`WORKERS=`) and seed 1 (`SEED=`). The study lives in an Optuna journal file beside the report, so the same command resumes an interrupted study: trials that a killed worker left running are marked failed, named in the report and queued again, and the study stops when the budget of finished trials is reached. Only a one-worker study repeats exactly. With several workers each seeds its sampler from the study seed and its number, and TPE runs with a constant liar. `--storage postgresql://...` shares one study between machines.
+`make size` runs `kokif size modulator` with a budget of 100 ended trials (`TRIALS=`), one worker (`WORKERS=`) and seed 1 (`SEED=`). The study lives in an Optuna journal file beside the report, so the same command resumes an interrupted study. SIGTERM or SIGINT stops every worker and ngspice run of the command, marks the trials that were running failed and queues them again. Trials that a killed worker left running are treated the same way when the study is started again. A stopped trial does not count against the budget, the report names it with the simulations that it had ended, and the study stops when the budget of ended trials is reached. Only a one-worker study repeats exactly. With several workers each seeds its sampler from the study seed and its number, and TPE runs with a constant liar. `--storage postgresql://...` shares one study between machines.
 
 Each trial runs the DC and comparator benches (stage 1) at every corner first. Only a candidate that meets every search row and target of stage 1 goes on to the transient benches (stage 2), which include the 40 fixed offset samples. The report gives every row with its worst value, the corner and input that bound it and its margin, the best value reached for every unmet row and the trial that reached it, the benches that ran and did not with the reason, and the number of simulations and their ngspice time. `kokif report modulator --storage FILE` rewrites it from a study. The committed `blocks/modulator/sizing.toml` changes only with `--write-sizing`.
 
