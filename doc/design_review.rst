@@ -198,6 +198,60 @@ Kokif architecture, section Order of work.
        same run then fired 0.07 mV above VTH with a rate error of +0.04 %.
      - ``spike_rate.threshold_shift_mv`` held by a ``[[goal]]`` on the whole
        modulator (step 4).
+   * - 13
+     - OTA mismatch swamps the signal at 30 mV
+     - Found by a later reading of the plan and confirmed on the schematic.
+       Mismatch of the OTA's tails and mirrors leaves a zero-input output
+       current whose sigma over 40 samples at tt is 1.33 nA at VRST and at
+       VTH, against 3.7 nA of signal at 30 mV. With a Gm0 of 123 nS that is
+       10.9 mV at the input, and mean plus and minus 3 sigma reaches about
+       33 mV against the 1 mV of the specification's ``ota_input_offset``
+       row.
+     - high
+     - Dynamic element matching of the tails, the PMOS mirrors and the NMOS
+       fold, with the input pair sized by area for its share. The rate
+       budget counts the OTA offset as one term equal to the row.
+     - The figures are from ``signoff sim signoff/modulator.toml ota_dc
+       --schematic --samples 40 --corner tt`` at commit 576fb26, on the OTA
+       without rotation. The row ``ota_input_offset`` at tt, ss and ff over
+       40 samples comes in step 6 and stays in ``signoff/pending`` until
+       then.
+   * - 14
+     - The 150-period floor of Cmem is missed hot with bcs passives
+     - Found by a later reading of the plan, which sizes Cmem at ff as the
+       corner of highest Gm. The degeneration resistor sets most of Gm, and
+       rhigh falls by about 0.23 % per kelvin, so Gm is highest hot with bcs
+       passives. At 150 mV on the schematic, one firing took 160 clock
+       periods at ff (Gm 148.8 nS, rate error -2.21 %), 147 at ss, 1.14 V,
+       85 C with bcs passives (162.6 nS, -2.58 %) and 144 at ff, 1.14 V,
+       85 C with bcs passives (166.6 nS, -2.57 %).
+     - low
+     - None, because the worst error stays inside the plan's -3.4 % at
+       150 mV and the specification's 5 %. At 30 mV the ss crossing gave
+       -0.33 %. The threshold shift (0.19 and 0.37 mV) and the reset
+       residual (0.11 and 0.17 mV) at the two crossings stay within their
+       goals.
+     - One firing period of ``benches/spike_rate.sp`` at commit 576fb26 for
+       each point, with ``kokif.pdk.header`` of the crossing in place of the
+       bench's ``.param vdd=1.2`` line and the committed cells, run by
+       ``kokif.ngspice.run`` as in ``tests/test_logic.py``. The crossings
+       after extraction come in step 8.
+   * - 15
+     - The detector's clocked comparator can miss the burst
+     - Found by a later reading of the plan and not simulated, because the
+       detector is not built. Both detector rows are judged by the low-pass
+       filter's peak, but a clocked comparator sees the filter only at its
+       sampling edges. Where the peak lasts less than a clock period, the
+       burst can fall between edges and be missed, and a single pulse can
+       fall on an edge and be flagged.
+     - medium
+     - The detector's description states the comparator's clock. Its
+       benches and the search sweep the burst's arrival over one clock
+       period and hold ``burst_flagged`` and ``single_pulse_silent`` at the
+       worst phase, unless the detector uses a continuous-time comparator
+       that sets a latch.
+     - The detector benches of step 13, listed as
+       ``unbuilt:detector:burst_phase`` in ``signoff/pending`` until then.
 
 Later changes
 -------------
