@@ -250,8 +250,8 @@ Kokif architecture, section Order of work.
        period and hold ``burst_flagged`` and ``single_pulse_silent`` at the
        worst phase, unless the detector uses a continuous-time comparator
        that sets a latch.
-     - The detector benches of step 13, listed as
-       ``unbuilt:detector:burst_phase`` in ``signoff/pending`` until then.
+     - The detector benches of step 13. Until then the rule stands in the
+       reason of ``stretch:detector:burst_flagged`` in ``signoff/pending``.
 
 Later changes
 -------------
