@@ -8,7 +8,10 @@
 .include ../cells/modulator.spice
 
 .param vdd=1.2
-.param vrst=0.6 vth=0.665 overdrive=1m ibias=25n
+.param vrst=0.6 vref=65m overdrive=1m ibias=25n
+.param vth={vrst + vref}
+.csparam vth={vth}
+.csparam overdrive={overdrive}
 
 VMEM vmem 0 {vth + overdrive}
 VCLK clk 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
@@ -18,7 +21,8 @@ IBIAS vdda ibias {ibias}
 VTH vth 0 {vth}
 VINP vinp 0 {vrst}
 VINN vinn 0 {vrst}
-VRSTN rstn 0 {vdd}
+* RSTN low at the operating point clears the flip-flop, and rises before the first clock edge
+VRSTN rstn 0 pwl(0 0 20n 0 20.1n {vdd})
 * the reset switch's far end follows the forced membrane node, so that a firing draws nothing through it
 XDUT vdda vddd 0 vinp vinn vmem vth ibias clk rstn spike vmem modulator
 
@@ -27,8 +31,11 @@ set num_threads=1
 let later = 0
 let wrong = 0
 foreach sign 1 -1
-  alter VMEM dc = 0.665 + $sign * 1m
+  let level = vth + $sign * overdrive
+  alter VMEM dc = $&level
   tran 10p 200n 0 1n
+  let spike_at_op = v(spike)[0]
+  print spike_at_op
   let half = 0.5 * v(vddd)[0]
   * judge the second rising edge, at 150 ns, after the preamplifier has settled
   meas tran edge when v(clk)=$&half rise=1 td=140n

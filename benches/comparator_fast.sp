@@ -8,7 +8,8 @@
 .include ../cells/modulator.spice
 
 .param vdd=1.2
-.param vrst=0.6 vth=0.665 ibias=25n
+.param vrst=0.6 vref=65m ibias=25n
+.param vth={vrst + vref}
 
 * the input steps at each falling clock edge, halfway through the reset phase
 VMEM vmem 0 pulse({vth + 1m} {vth - 1m} 10n 50p 50p 9.95n 20n)
@@ -19,7 +20,8 @@ IBIAS vdda ibias {ibias}
 VTH vth 0 {vth}
 VINP vinp 0 {vrst}
 VINN vinn 0 {vrst}
-VRSTN rstn 0 {vdd}
+* RSTN low at the operating point clears the flip-flop, and rises before the first clock edge
+VRSTN rstn 0 pwl(0 0 2n 0 2.1n {vdd})
 * the reset switch's far end follows the forced membrane node, so that a firing draws nothing through it
 XDUT vdda vddd 0 vinp vinn vmem vth ibias clk rstn spike vmem modulator
 
@@ -29,6 +31,8 @@ let later = 0
 let wrong = 0
 let cycle = 2
 tran 5p 125n 0 1n
+let spike_at_op = v(spike)[0]
+print spike_at_op
 let half = 0.5 * v(vddd)[0]
 * judge edges 3 to 12, at 25 ns to 115 ns, after two cycles of settling
 while cycle < 12

@@ -2,7 +2,8 @@
 .include ../cells/comparator.spice
 
 .param vdd=1.2
-.param vth=0.665 ibias=25n cmem=6p charge=3n
+.param vrst=0.6 vref=65m ibias=25n cmem=6p charge=3n
+.param vth={vrst + vref}
 
 VDD vddd 0 {vdd}
 IBIAS vddd nbias {ibias}

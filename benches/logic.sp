@@ -4,7 +4,8 @@
 .include ../cells/tgate.spice
 
 .param vdd=1.2
-.param vrst=0.6 vmem0=0.665 cmem=6.6p
+.param vrst=0.6 vref=65m cmem=6.6p
+.param vmem0={vrst + vref}
 .csparam vdd={vdd}
 .csparam cmem={cmem}
 
@@ -27,6 +28,11 @@ XGATE vddd 0 vmem vrst spiken rstn tgate
 CMEM vmem membrane {cmem}
 VCMEM membrane 0 0
 
+* Start the latch reset. With both inputs high it otherwise settles at its metastable point at
+* some corners and draws tens of microamperes until the first firing sets it. RSTN low clears
+* the flip-flop.
+.ic v(decision)=0 v(decisionn)={vdd}
+
 * preset VMEM above the threshold once RSTN is released, and let it go before the firing edge
 VPRESET preset 0 {vmem0}
 VHOLD hold 0 PWL(0 0 240n 0 240.2n 1 490n 1 490.2n 0)
@@ -44,12 +50,13 @@ VEXPECT expect 0 PWL(0 0 500n 0 500.1n 1 600n 1 600.1n 0 800n 0 800.1n 1 900n 1 
 .control
 set num_threads=1
 
-* current that the open switch draws from VMEM at the threshold
-op
-let leak_pa = -i(vleak) * 1e12
-print leak_pa
-
 tran 0.1n 1000n 0 1n
+let spike_at_op = v(spike)[0]
+print spike_at_op
+
+* current that the open switch draws from VMEM at the threshold, at the operating point
+let leak_pa = -i(vleak)[0] * 1e12
+print leak_pa
 
 * firing decided at 450 ns
 meas tran t_clock when v(clk)={vdd/2} fall=5
@@ -75,8 +82,8 @@ let injection_mv = (opened - settled) * 1e3
 print reset_residual_mv
 print injection_mv
 
-* supply current of the three cells
-meas tran current avg i(vdd) from=0 to=1000n
+* supply current of the three cells over the seven clock periods after RSTN has risen
+meas tran current avg i(vdd) from=300n to=1000n
 let supply_ua = -current * 1e6
 print supply_ua
 

@@ -8,7 +8,8 @@
 .include ../cells/modulator.spice
 
 .param vdd=1.2
-.param vrst=0.6 vth=0.665 ibias=25n
+.param vrst=0.6 vref=65m ibias=25n
+.param vth={vrst + vref}
 
 VMEM vmem 0 {vth}
 VCLK clk 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
@@ -18,7 +19,8 @@ IBIAS vdda ibias {ibias}
 VTH vth 0 {vth}
 VINP vinp 0 {vrst}
 VINN vinn 0 {vrst}
-VRSTN rstn 0 {vdd}
+* RSTN low at the operating point clears the flip-flop, and rises before the first clock edge
+VRSTN rstn 0 pwl(0 0 20n 0 20.1n {vdd})
 * the reset switch's far end follows the forced membrane node, so that a firing draws nothing through it
 XDUT vdda vddd 0 vinp vinn vmem vth ibias clk rstn spike vmem modulator
 
@@ -32,6 +34,8 @@ let high = 0
 let middle = 0
 let step = 0
 tran 1n 2n
+let spike_at_op = v(spike)[0]
+print spike_at_op
 let supply = v(vddd)[0]
 let threshold = v(vth)[0]
 let high = supply

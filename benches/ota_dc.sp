@@ -8,34 +8,55 @@
 .include ../cells/modulator.spice
 
 .param vdd=1.2
-.param vrst=0.6 vth=0.665 ibias=25n
+.param vrst=0.6 vref=65m ibias=25n
+.csparam vrst={vrst}
+.csparam vth={vrst + vref}
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
 IBIAS vdda ibias {ibias}
-VTH vth 0 {vth}
+VTH vth 0 {vrst + vref}
 VCM vcm 0 {vrst}
 VD vd 0 0
 EP vinp vcm vd 0 0.5
 EN vinn vcm vd 0 -0.5
 VMEM vmem 0 {vrst}
-* the reset switch's far end follows the forced membrane node, so that the switch
-* carries no current in whatever state the flip-flop settles with the clock held low
+* the reset switch's far end follows the forced membrane node, so that the open switch has no voltage across it
 VSWITCH vswitch 0 {vrst}
 VCLK clk 0 0
-VRSTN rstn 0 {vdd}
+* RSTN rises from low while VD runs from -200 mV to -150 mV, ahead of the measured sweep
+BRSTN rstn 0 V = {vdd} * min(max((v(vd) + 0.2) / 0.05, 0), 1)
 XDUT vdda vddd 0 vinp vinn vswitch vth ibias clk rstn spike vmem modulator
 
 .control
 set num_threads=1
-foreach vo 0.6 0.665
+foreach vo $&vrst $&vth
   alter VMEM dc = $vo
   alter VSWITCH dc = $vo
-  dc VD -0.15 0.15 0.005
 
-  * output current into the forced node, and its slope
-  let iout = i(vmem)
-  let gm = deriv(iout)
+  * Sweep on from the cleared flip-flop and keep the last 61 points. A lone operating point with
+  * RSTN high leaves the flip-flop to chance (SPIKE high and the switch closed at ss), and RSTN
+  * rising in one step loses the cleared state as well.
+  dc VD -0.2 0.15 0.005
+  let first = 10
+  let final = length(v(vd)) - 1
+  let spike_at_op = vecmax(v(spike)[first,final])
+  print spike_at_op
+  let iout = i(vmem)[first,final]
+  let drawn = -i(vdda)[first,final]
+  let count = length(iout)
+
+  * output current into the forced node, and its slope by central differences, second order at the ends
+  let step = 0.005
+  let gm = vector(count)
+  let index = 1
+  while index < count - 1
+    let gm[index] = (iout[index + 1] - iout[index - 1]) / (2 * step)
+    let index = index + 1
+  end
+  let last = count - 1
+  let gm[0] = (-3 * iout[0] + 4 * iout[1] - iout[2]) / (2 * step)
+  let gm[last] = (3 * iout[last] - 4 * iout[last - 1] + iout[last - 2]) / (2 * step)
   let gm0 = gm[30]
   let gm_dev = 100 * (gm / gm0 - 1)
   let gm_dev_pct = vecmax(gm_dev)
@@ -45,7 +66,7 @@ foreach vo 0.6 0.665
   let gm0_ns = gm0 * 1e9
   print gm0_ns
   * the OTA alone draws on VDDA, and the reference is fed from it
-  let supply_na = vecmax(-i(vdda)) * 1e9
+  let supply_na = vecmax(drawn) * 1e9
   print supply_na
   let zero_current_pa = abs(iout[30]) * 1e12
   print zero_current_pa

@@ -2,19 +2,21 @@
 .include ../cells/comparator.spice
 
 .param vdd=1.2
-.param vth=0.665 ibias=25n
+.param vrst=0.6 vref=65m ibias=25n
+.param vth={vrst + vref}
 
 VDD vddd 0 {vdd}
 IBIAS vddd nbias {ibias}
 XMB nbias nbias 0 0 sg13_lv_nmos w=1u l=10u
 VTH vth 0 {vth}
-VMEM vmem 0 {vth}
+* VMEM sits on VTH, offset by this source
+VMEM vmem vth 0
 VCLK clk 0 0
 XDUT vddd 0 vmem vth clk outp outn nbias comparator
 
 .control
 set num_threads=1
-dc VMEM 0.663 0.667 0.0005
+dc VMEM -2m 2m 0.5m
 let difference = v(xdut.pp) - v(xdut.pn)
 let slope = deriv(difference)
 let pre_gain = slope[4]

@@ -24,19 +24,22 @@ VTRIM trim 0 0
 BINP vinp 0 V = {vrst} + 0.5 * ({vin} * v(apply) + v(trim))
 BINN vinn 0 V = {vrst} - 0.5 * ({vin} * v(apply) + v(trim))
 
-* 10 MHz clock rising at 0; RSTN follows its wave, or stays high while HOLD is 1
-VCLK clk 0 pulse(0 {vdd} 0 100p 100p 49.9n 100n)
+* 10 MHz clock rising at 0 while CLOCKING is 1; RSTN follows its wave, or stays high while HOLD is 1
+VTICK tick 0 pulse(0 {vdd} 0 100p 100p 49.9n 100n)
+VCLOCKING clocking 0 1
+BCLK clk 0 V = v(tick) * v(clocking)
 VWAVE wave 0 pwl(0 0 {release} 0 {release + 100p} 1)
 VHOLD hold 0 1
 BRSTN rstn 0 V = {vdd} * max(v(wave), v(hold))
 
-* membrane node forced through RFORCE while Gm and its capacitance are measured, then left
-* free behind 1 TOhm (at most 33 fA); a larger value stalled the transient on VMEM
-VFORCE force 0 {vrst + vref / 2} ac 1
+* membrane node forced through RFORCE, with a 1 mV, 1 MHz wobble from 300 ns, while Gm and its
+* capacitance are measured, then left free behind 1 TOhm (at most 33 fA); a larger value stalled
+* the transient on VMEM
+VFORCE force wobble {vrst + vref / 2}
+VWOBBLE wobble 0 sin(0 1m 1meg 300n)
 RFORCE force vmem 1
 
 XDUT vdda vddd 0 vinp vinn vrst vth ibias clk rstn spike vmem modulator
-.nodeset v(spike)=0
 
 .control
 set num_threads=1
@@ -49,36 +52,49 @@ let reference = 0
 let expected = 0
 let finish = 0
 
-* zero-input transconductance with the membrane node held at mid-range
+* Zero-input transconductance with the membrane node held at mid-range. RSTN rises from low in
+* ten steps at each trim, and the last step is kept: a lone operating point with RSTN high leaves
+* the flip-flop to chance (SPIKE high and the switch closed at ss), and RSTN rising in one step
+* loses the cleared state as well.
 alter VAPPLY dc = 0
-alter VTRIM dc = -0.5m
-op
-let below = i(VFORCE)
-alter VTRIM dc = 0.5m
-op
-let gm = (i(VFORCE) - below) / 1m
-alter VTRIM dc = 0
+dc VHOLD 0 1 0.1 VTRIM -0.5m 0.5m 1m
+let below = i(VFORCE)[10]
+let gm = (i(VFORCE)[21] - below) / 1m
+let spike_at_op = max(v(spike)[10], v(spike)[21])
+print spike_at_op
 let gm_ns = 1e9 * gm
 print gm_ns
 
-* membrane-node capacitance from its admittance at 1 MHz, with CLK low
-ac lin 1 1meg 1meg
-let capacitance = imag(-i(VFORCE)) / (2 * pi * 1meg)
+* Membrane-node capacitance with CLK low and RSTN released at 250 ns, from the current of the
+* wobble where it crosses its mean falling (0.8 us) and rising (1.3 us). An ac analysis would take
+* an operating point with RSTN high, which leaves the flip-flop to chance.
+alter VCLOCKING dc = 0
+alter VHOLD dc = 0
+tran 1n 1.35u 0 1n
+let spike_at_op = v(spike)[0]
+print spike_at_op
+meas tran falling find i(VFORCE) at=0.8u
+meas tran rising find i(VFORCE) at=1.3u
+let capacitance = (falling - rising) / (2 * 1m * 2 * pi * 1meg)
 let cmem_pf = 1e12 * capacitance
 print cmem_pf
 
-* applied input and reference, and a stop time of 1.5 expected periods
+* applied input and reference with RSTN raised as above, and a stop time of 1.5 expected periods
 alter VAPPLY dc = 1
-op
-let applied = v(vinp) - v(vinn)
-let reference = v(vth) - v(vrst)
+dc VHOLD 0 1 0.1
+let applied = v(vinp)[10] - v(vinn)[10]
+let reference = v(vth)[10] - v(vrst)[10]
 let expected = capacitance * reference / (gm * applied)
 let finish = 250n + 1.5 * expected + 1u
 
-* one firing period from the release of RSTN with the membrane node free
+* one firing period from the release of RSTN with the membrane node free and the wobble off
 alter RFORCE = 1e12
 alter VHOLD dc = 0
+alter VCLOCKING dc = 1
+alter VWOBBLE sin = [ 0 0 1meg 300n ]
 tran 0.1n $&finish 0 1n
+let spike_at_op = v(spike)[0]
+print spike_at_op
 let half = 0.5 * v(vddd)[0]
 meas tran released when v(rstn)=$&half rise=1
 meas tran spike_up when v(spike)=$&half rise=1

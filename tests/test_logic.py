@@ -36,6 +36,24 @@ def test_logic_bench(corner, tmp_path):
 
 
 @pytest.mark.sim
+@pytest.mark.parametrize("corner", [LIMITS.corner("tt"), CROSSINGS["ff_hot_low"]], ids=lambda corner: corner.name)
+def test_supply_keeps_to_settled_state(corner, tmp_path):
+    """The supply figure is the same whether the latch starts reset, set or at its metastable point."""
+    start = ".ic v(decision)=0 v(decisionn)={vdd}\n"
+    text = deck(corner)
+    assert text.count(start) == 1, "benches/logic.sp no longer starts the latch with this .ic line"
+    starts = {"reset": start, "set": ".ic v(decision)={vdd} v(decisionn)=0\n", "free": ""}
+    supplies = {}
+    for name, line in starts.items():
+        values = ngspice.run(text.replace(start, line), tmp_path / name, ["supply_ua", "logic_errors"])
+        supplies[name] = values["supply_ua"][0]
+        print(f"logic at {corner.name}, latch started {name}: supply_ua = {supplies[name]:.4g}")
+        assert values["logic_errors"] == [0]
+    for name, supply in supplies.items():
+        assert supply == pytest.approx(supplies["reset"], rel=0.01), f"supply_ua moves with the latch started {name}"
+
+
+@pytest.mark.sim
 def test_garbled_logic_errors_fails(tmp_path):
     text = deck(LIMITS.corner("tt"))
     assert "print logic_errors\n" in text

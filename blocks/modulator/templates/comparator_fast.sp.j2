@@ -1,13 +1,15 @@
 * kokif comparator at 100 MHz
 {{ header }}
 {{ cells }}
-.param vth=0.665 ibias={{ sizing.ota.ibias_na }}n
+.param vrst={{ conditions.vrst }} vref={{ conditions.vref }} ibias={{ sizing.ota.ibias_na }}n
+.param vth={vrst + vref}
 
 Vsupply vddd 0 {vdd}
 Vanalog vdda 0 {vdd}
 Iref vdda ibias {ibias}
-Vcommon common 0 0.6
-Vrelease rstn 0 {vdd}
+Vcommon common 0 {vrst}
+* RSTN low at the operating point clears the flip-flop, and rises before the first clock edge
+Vrelease rstn 0 pwl(0 0 2n 0 2.1n {vdd})
 Vthreshold vth 0 {vth}
 Vmembrane vmem 0 pulse({vth + 1m} {vth - 1m} 10n 50p 50p 9.95n 20n)
 Vclock clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
@@ -17,6 +19,8 @@ Xmodulator vdda vddd 0 common common vmem vth ibias clk rstn spike vmem modulato
 .control
 set num_threads=1
 tran 5p 125n 0 1n
+let spike_at_op = v(spike)[0]
+print spike_at_op
 let level = 0.5 * v(vddd)[0]
 let worst = 0
 let misses = 0

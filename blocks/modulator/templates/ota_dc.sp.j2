@@ -1,28 +1,37 @@
 * kokif OTA DC bench in the modulator
 {{ header }}
 {{ cells }}
-.param vcm=0.6 ibias={{ sizing.ota.ibias_na }}n
+.param vrst={{ conditions.vrst }} vref={{ conditions.vref }} ibias={{ sizing.ota.ibias_na }}n
 
 Vsupply vdda 0 {vdd}
 Vdigital vddd 0 {vdd}
 Iref vdda ibias {ibias}
-Vthreshold vth 0 0.665
-Vplus vinp 0 {vcm}
-* mirror the positive input about the common mode
-Bminus vinn 0 V = 2 * {vcm} - v(vinp)
-Vforce vmem 0 {vcm}
+Vthreshold vth 0 {vrst + vref}
+Vcommon common 0 {vrst}
+Vdifference difference 0 0
+Eplus vinp common difference 0 0.5
+Eminus vinn common difference 0 -0.5
+Vforce vmem 0 {vrst}
 Vclock clk 0 0
-Vrelease rstn 0 {vdd}
+* RSTN rises from low while the input runs from -200 mV to -150 mV, ahead of the measured sweep
+Brelease rstn 0 V = {vdd} * min(max((v(difference) + 0.2) / 0.05, 0), 1)
 * the reset switch's far end is the forced node itself, so it carries no current in any state
 Xmodulator vdda vddd 0 vinp vinn vmem vth ibias clk rstn spike vmem modulator
 
 .control
 set num_threads=1
-foreach level 0.600 0.665
+foreach level {{ '%g' % conditions.vrst }} {{ '%g' % (conditions.vrst + conditions.vref) }}
   alter Vforce dc = $level
-  dc Vplus 0.525 0.675 2.5m
-  let current = i(Vforce)
-  let drawn = -i(Vsupply)
+
+  * Sweep on from the cleared flip-flop and keep the last 61 points. A lone operating point with
+  * RSTN high leaves the flip-flop to chance, and RSTN rising in one step loses the cleared state.
+  dc Vdifference -0.2 0.15 5m
+  let first = 10
+  let final = length(v(difference)) - 1
+  let spike_at_op = vecmax(v(spike)[first,final])
+  print spike_at_op
+  let current = i(Vforce)[first,final]
+  let drawn = -i(Vsupply)[first,final]
   let count = length(current)
   let step = 5m
 

@@ -1,7 +1,11 @@
 * kokif supply current over one firing period
 {{ header }}
 {{ cells }}
-.param vin=150m vrst=0.6 vref=65m ibias={{ sizing.ota.ibias_na }}n
+{% set period = 1 / conditions.clock_hz -%}
+{% set release = 2.5 * period -%}
+{% set vin = 0.15 -%}
+.param vin={{ vin }} vrst={{ conditions.vrst }} vref={{ conditions.vref }} ibias={{ sizing.ota.ibias_na }}n
+.param period={{ '%g' % period }} release={{ '%g' % release }}
 
 Vanalog vdda 0 {vdd}
 Vdigital vddd 0 {vdd}
@@ -9,13 +13,19 @@ Iref vdda ibias {ibias}
 Vreset vrst 0 {vrst}
 Vthreshold vth 0 {vrst + vref}
 Vcommon common 0 {vrst}
-Vdifference difference 0 {vin} ac 1
+Vdifference difference 0 {vin}
 Eplus vinp common difference 0 0.5
 Eminus vinn common difference 0 -0.5
-Vclock clk 0 pulse(0 {vdd} 0 100p 100p 49.9n 100n)
-Vrelease rstn 0 pwl(0 0 250n 0 250.1n {vdd})
-* the membrane node is held through Rhold for the small-signal runs only
-Vhold held 0 {vrst + vref / 2}
+* the clock runs while Vclocking is 1; RSTN follows its wave, or stays high while Vkeep is 1
+Vtick tick 0 pulse(0 {vdd} 0 100p 100p {period / 2 - 100p} {period})
+Vclocking clocking 0 1
+Bclock clk 0 V = v(tick) * v(clocking)
+Vwave wave 0 pwl(0 0 {release} 0 {release + 100p} 1)
+Vkeep keep 0 1
+Brelease rstn 0 V = {vdd} * max(v(wave), v(keep))
+* the membrane node is held through Rhold, with a 1 mV, 1 MHz wobble from 300 ns, for Gm and Cmem only
+Vhold held wobble {vrst + vref / 2}
+Vwobble wobble 0 sin(0 1m 1meg 300n)
 Rhold held vmem 1
 Xmodulator vdda vddd 0 vinp vinn vrst vth ibias clk rstn spike vmem modulator
 
@@ -26,24 +36,35 @@ let membrane = 0
 let stop_time = 0
 let ideal_period = 0
 
-* both small-signal figures at the reset-held operating point, input at zero
-alter Vdifference dc = 0
-alter Vrelease pwl = [ 0 1.2 1 1.2 ]
-ac lin 1 1k 1k
-let transconductance = real(i(Vhold))
-alter Vdifference ac = 0
-alter Vhold ac = 1
-ac lin 1 1meg 1meg
-let membrane = imag(-i(Vhold)) / (2 * pi * 1meg)
-alter Vhold ac = 0
+* Zero-input Gm with the membrane node held. RSTN rises from low in ten steps at each input, and
+* the last step is kept, since an operating point with RSTN high leaves the flip-flop to chance.
+dc Vkeep 0 1 0.1 Vdifference -0.5m 0.5m 1m
+let spike_at_op = max(v(spike)[10], v(spike)[21])
+print spike_at_op
+let transconductance = (i(Vhold)[21] - i(Vhold)[10]) / 1m
 
-* one firing period from the release of RSTN, with the membrane node left free
-alter Vdifference dc = 150m
-alter Vrelease pwl = [ 0 0 250n 0 250.1n {{ corner.vdd }} ]
+* Cmem from the wobble's current at its falling (0.8 us) and rising (1.3 us) mean crossings, with
+* the clock stopped and RSTN released, for the same reason
+alter Vclocking dc = 0
+alter Vkeep dc = 0
+alter Vdifference dc = 0
+tran 1n 1.35u 0 1n
+let spike_at_op = v(spike)[0]
+print spike_at_op
+meas tran falling find i(Vhold) at=0.8u
+meas tran rising find i(Vhold) at=1.3u
+let membrane = (falling - rising) / (2 * 1m * 2 * pi * 1meg)
+
+* one firing period from the release of RSTN, with the membrane node left free and the wobble off
+alter Vdifference dc = {{ vin }}
+alter Vclocking dc = 1
+alter Vwobble sin = [ 0 0 1meg 300n ]
 alter Rhold = 1e12
-let ideal_period = membrane * 65m / (transconductance * 150m)
-let stop_time = 250n + 1.5 * ideal_period + 1u
+let ideal_period = membrane * {{ '%g' % conditions.vref }} / (transconductance * {{ vin }})
+let stop_time = {{ '%g' % release }} + 1.5 * ideal_period + 1u
 tran 0.1n $&stop_time 0 1n
+let spike_at_op = v(spike)[0]
+print spike_at_op
 let level = {{ corner.vdd }} / 2
 meas tran start when v(rstn)=$&level rise=1
 meas tran fire when v(spike)=$&level rise=1
