@@ -224,6 +224,14 @@ VMEM at 0.665 V until 490 ns. Firings decided at 450 ns and 750 ns must give
 SPIKE from 500 ns to 600 ns and from 800 ns to 900 ns. A second tgate is held
 open with its VMEM at 0.665 V for the leakage figure.
 
+At the operating point RSTN is low, which clears the flip-flop, and initial
+conditions on Q and QN start the latch reset. Without them the latch, with
+both inputs high, settles at its metastable point at some conditions and
+draws tens of microamperes from VDDD until the firing at 50 ns sets it. The
+supply figure is therefore averaged over whole clock periods after RSTN has
+risen, and ``test_supply_keeps_to_settled_state`` checks that it is the same
+whether the latch starts reset, set or free.
+
 .. list-table:: Figures
    :header-rows: 1
 
@@ -242,20 +250,20 @@ open with its VMEM at 0.665 V for the leakage figure.
    * - ``injection_mv``
      - change of VMEM minus VRST from 599 ns to 650 ns, the step when the switch opens
    * - ``leak_pa``
-     - current that the open switch draws from VMEM at 0.665 V, positive out of VMEM
+     - current that the open switch draws from VMEM at 0.665 V at the operating point, positive out of VMEM
    * - ``supply_ua``
-     - average VDDD current of the three cells over the run
+     - average VDDD current of the three cells over the seven clock periods from 300 ns to 1000 ns, with the two firings
 
 Results
 -------
 
-The figures below are from ``pytest -s -m sim tests/test_logic.py``, and you
-can rerun them with the same command. The test runs ``benches/logic.sp`` on
-the committed cells through kokif with each condition's model sections,
-temperature, supply and the simulator options of sign-off. The last two
-columns are the crossings ss at -20 C (1.14 V, wcs capacitors) and ff at
-85 C and 1.14 V. The test requires ``logic_errors`` to be 0 and
-``reset_tau_ns`` to be at most 7.7 at each of them.
+The figures below are from ``pytest -s -m sim tests/test_logic.py`` at commit
+4b84800, and you can rerun them with the same command. The test runs
+``benches/logic.sp`` on the committed cells through kokif with each
+condition's model sections, temperature, supply and the simulator options of
+sign-off. The last two columns are the crossings ss at -20 C (1.14 V, wcs
+capacitors) and ff at 85 C and 1.14 V. The test requires ``logic_errors`` to
+be 0 and ``reset_tau_ns`` to be at most 7.7 at each of them.
 
 .. list-table::
    :header-rows: 1
@@ -292,7 +300,7 @@ columns are the crossings ss at -20 C (1.14 V, wcs capacitors) and ff at
      - 1.08
    * - ``reset_residual_mv``
      - -2.4e-6
-     - -2.4e-6
+     - -2.5e-6
      - -1.5e-6
      - -1.5e-6
      - -9.8e-6
@@ -304,16 +312,70 @@ columns are the crossings ss at -20 C (1.14 V, wcs capacitors) and ff at
      - 0.108
    * - ``leak_pa``
      - -1.5
-     - 14.6
-     - -5.7
+     - 14.7
+     - -5.6
      - -0.2
-     - 16.2
+     - 16.3
    * - ``supply_ua``
-     - 0.49
-     - 1.18
-     - 0.55
-     - 0.46
-     - 3.10
+     - 0.58
+     - 0.53
+     - 0.64
+     - 0.53
+     - 0.62
+
+Over settled clock periods the three cells draw 0.53 uA to 0.64 uA from
+VDDD, about 5 % of the 12 uA modulator budget. This page gave 3.10 uA at the
+fast and hot crossing before, and called it leakage. That figure was
+averaged from the start of the run, while the latch still sat at its
+metastable point.
+
+State at the operating point
+----------------------------
+
+RSTN low clears the flip-flop and also closes the reset switch. With RSTN
+high, an operating point leaves the flip-flop to chance, and a ``.nodeset``
+on SPIKE or on the flip-flop's nodes did not hold it. Every bench that takes
+an operating point with the logic powered therefore sets the state as the
+table shows, in ``benches/`` and in kokif's templates alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Analysis
+     - How the state is set
+     - State where the bench measures
+   * - transient
+     - RSTN is low at the operating point and rises before the first clock edge, or at 250 ns
+     - SPIKE low, switch closed at the operating point and open after RSTN rises
+   * - DC sweep, for Gm and the zero-input current
+     - RSTN rises from low in steps ahead of the measured points, and each point starts from the one before
+     - SPIKE low, switch open
+   * - membrane capacitance
+     - a 1 mV, 1 MHz wobble on the held membrane node in a transient after RSTN has risen, in place of an ac analysis
+     - SPIKE low, switch open
+
+``tests/test_operating_state.py`` checks SPIKE and the switch enable at each
+of these operating points at tt, ss and ff. A closed switch moves the OTA's
+zero-input current. The table gives ``zero_current_signed_pa`` of
+``benches/ota_dc.sp`` in pA at VRST and at VTH, with the flip-flop's master
+node held through 1 kOhm to either state, from ``pytest -s -m sim
+tests/test_operating_state.py -k zero_current`` at commit 4b84800.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - tt
+     - ss
+     - ff
+   * - open
+     - 5.1 / -1.91
+     - -10.5 / -16.3
+     - 16.0 / 1.52
+   * - closed
+     - -8.41 / -22.6
+     - -16.3 / -24.4
+     - -5.28 / -44.0
 
 Layout
 ------
@@ -363,9 +425,6 @@ The open switch draws up to 16 pA from VMEM at 85 C. That current subtracts
 from the OTA current that charges VMEM, so it lowers the spike rate like an
 OTA zero-input current of the same size. The rate budget of the architecture
 does not hold a term for it yet.
-
-At the fast and hot crossing the three cells draw 3.1 uA from VDDD, mostly
-leakage, which is about a quarter of the 12 uA modulator budget.
 
 The bench drives SN and RN with ideal rail-to-rail pulses, so it does not
 cover the StrongARM's outputs, which both start to fall after a rising edge
