@@ -9,7 +9,8 @@ from . import pdk
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (.*)$")
 FLOAT = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
-ERRORS = re.compile(r"(?im)^(?:error\b.*|.*\berror:.*|.*fatal.*|.*could not find.*|.*unknown subckt.*|.*measure .* failed.*|.*no such vector.*|.*aborted.*)$")
+ERRORS = re.compile(r"(?im)^(?:error\b.*|.*\berror:.*|.*fatal.*|.*could not find.*|.*unknown subckt.*|.*measure .* failed.*|"
+                    r".*no such vector.*|.*aborted.*|.*(?:nodeset|ic) on non-existent node.*)$")
 TIMEOUT_SECONDS = 900
 
 

@@ -66,3 +66,11 @@ def test_unparsed_figure_line_fails():
 
 def test_other_lines_are_ignored():
     assert ngspice.parse("No. of Data Rows : 1\nsupply_ma = 1.5e+00\nother = x\n", ["supply_ma"]) == {"supply_ma": [1.5]}
+
+
+@pytest.mark.parametrize("line", [".nodeset v(nowhere)=0.5", ".ic v(nowhere)=0.5"])
+def test_state_on_a_missing_node_fails(tmp_path, line):
+    text = deck("let supply_ma = -i(V1) * 1e3\nprint supply_ma").replace(".control", f"{line}\n.control")
+    with pytest.raises(ngspice.RunError, match="on non-existent node - nowhere"):
+        ngspice.run(text, tmp_path / "run", ["supply_ma"])
+    print(f"{line} on a missing node fails the run")
