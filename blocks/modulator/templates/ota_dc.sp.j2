@@ -12,16 +12,19 @@ Vdifference difference 0 0
 Eplus vinp common difference 0 0.5
 Eminus vinn common difference 0 -0.5
 Vforce vmem 0 {vrst}
+* the reset switch's far end follows the forced membrane node on a source of its own, so that its
+* leakage to VRST is not read as membrane current
+Vswitch switch 0 {vrst}
 Vclock clk 0 0
 * RSTN rises from low while the input runs from -200 mV to -150 mV, ahead of the measured sweep
 Brelease rstn 0 V = {vdd} * min(max((v(difference) + 0.2) / 0.05, 0), 1)
-* the reset switch's far end is the forced node itself, so it carries no current in any state
-Xmodulator vdda vddd 0 vinp vinn vmem vth ibias clk rstn spike vmem modulator
+Xmodulator vdda vddd 0 vinp vinn switch vth ibias clk rstn spike vmem modulator
 
 .control
 set num_threads=1
 foreach level {{ '%g' % conditions.vrst }} {{ '%g' % (conditions.vrst + conditions.vref) }}
   alter Vforce dc = $level
+  alter Vswitch dc = $level
 
   * Sweep on from the cleared flip-flop and keep the last 61 points. A lone operating point with
   * RSTN high leaves the flip-flop to chance, and RSTN rising in one step loses the cleared state.
