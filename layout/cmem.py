@@ -2,7 +2,6 @@
 
 import os
 import sys
-import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -26,6 +25,7 @@ INSET = 2.03
 # Bottom plate ties: one every TIE_PITCH along each side, none within CORNER_CLEAR of a corner
 TIE_PITCH = 8.0
 CORNER_CLEAR = 4.0
+NARROWEST = []
 
 
 def fail(message):
@@ -33,11 +33,8 @@ def fail(message):
 
 
 # Read the sizing
-with open(SIZING, "rb") as file:
-    cap = tomllib.load(file)["cmem"]["devices"]["cap"]
-if cap.get("type", "cmim") != "cmim":
-    fail(f"only cmim plates are drawn, not {cap['type']}")
-width, length, plates = float(cap["w"]), float(cap["l"]), int(cap.get("ng", 1))
+roles = sg13.read_devices(SIZING, "cmem")
+width, length, plates, _ = sg13.device_size(roles, "cmem", "cap", "cmim", fingers=True, limits=NARROWEST)
 print(f"cmem.py: drawing {plates} plate(s) of {width:g} x {length:g} um from {SIZING}")
 
 drawing = sg13.Drawing("cmem")

@@ -3,7 +3,6 @@
 import math
 import os
 import sys
-import tomllib
 from collections import defaultdict
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -30,24 +29,21 @@ LEVEL_2 = 0.66
 BUFFER_TOP_CLEARANCE = 0.35
 # Buffer NMOS to PMOS spacing, 0.31 um on each side of the NWell edge (NW.c, NW.d), which also holds a gate contact
 BUFFER_GAP = 0.62
+NARROWEST = {}
 
 
 def grid_up(value, pitch=sg13.TAP_PITCH):
     return snap(math.ceil(value / pitch - 1e-6) * pitch)
 
 
-def size(role):
-    entry = roles[role]
-    if entry.get("stack", 1) != 1:
-        sg13.fail(f"comparator.py: {role} is drawn as one device, not a stack of {entry['stack']}")
-    return float(entry["w"]), float(entry["l"]), int(entry.get("ng", 1))
+def size(role, kind):
+    width, length, count, _ = sg13.device_size(roles, "comparator", role, kind, fingers=True,
+                                               limits=NARROWEST.get(role, ()))
+    return width, length, count
 
 
-def single(role):
-    width, length, fingers = size(role)
-    if fingers != 1:
-        sg13.fail(f"comparator.py: {role} has ng = {fingers}, but only single gates are drawn")
-    return width, length
+def single(role, kind):
+    return sg13.single_size(roles, "comparator", role, kind, NARROWEST.get(role, ()))
 
 
 def middle(span):
@@ -59,19 +55,18 @@ def pitch(length):
 
 
 # Read the sizing
-with open(SIZING, "rb") as file:
-    roles = tomllib.load(file)["comparator"]["devices"]
-tail_w, tail_l, tail_ng = size("pre_tail")
-input_w, input_l, input_ng = size("pre_input")
-diode = single("pre_diode")
-cross = single("pre_cross")
-clocked = single("latch_tail")
-latch_in = single("latch_input")
-latch_n = single("latch_nmos")
-latch_p = single("latch_pmos")
-reset = single("latch_reset")
-buffer_n = single("buffer_nmos")
-buffer_p = single("buffer_pmos")
+roles = sg13.read_devices(SIZING, "comparator")
+tail_w, tail_l, tail_ng = size("pre_tail", "nmos")
+input_w, input_l, input_ng = size("pre_input", "nmos")
+diode = single("pre_diode", "pmos")
+cross = single("pre_cross", "pmos")
+clocked = single("latch_tail", "nmos")
+latch_in = single("latch_input", "nmos")
+latch_n = single("latch_nmos", "nmos")
+latch_p = single("latch_pmos", "pmos")
+reset = single("latch_reset", "pmos")
+buffer_n = single("buffer_nmos", "nmos")
+buffer_p = single("buffer_pmos", "pmos")
 
 # Check what the floorplan assumes
 side_fingers = tail_ng - TOP_FINGERS * TOP_ROWS

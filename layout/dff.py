@@ -2,7 +2,6 @@
 
 import os
 import sys
-import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -17,8 +16,8 @@ GAP = 0.8
 SHIFT = 1.0
 
 
-def size(role):
-    return sg13.single_size(roles, role, "dff.py")
+def size(role, kind):
+    return sg13.single_size(roles, "dff", role, kind, sg13.Rows.NARROWEST)
 
 
 def extent(lengths):
@@ -33,13 +32,12 @@ def column(x, n, p, shift=0.0):
 
 
 # Read the sizing
-with open(SIZING, "rb") as file:
-    roles = tomllib.load(file)["dff"]["devices"]
-clock_n, clock_p = size("clock_n"), size("clock_p")
-pass_n, pass_p = size("pass_n"), size("pass_p")
-nand_n, nand_p = size("nand_n"), size("nand_p")
-hold_n, hold_p = size("hold_n"), size("hold_p")
-out_n, out_p = size("out_n"), size("out_p")
+roles = sg13.read_devices(SIZING, "dff")
+clock_n, clock_p = size("clock_n", "nmos"), size("clock_p", "pmos")
+pass_n, pass_p = size("pass_n", "nmos"), size("pass_p", "pmos")
+nand_n, nand_p = size("nand_n", "nmos"), size("nand_p", "pmos")
+hold_n, hold_p = size("hold_n", "nmos"), size("hold_p", "pmos")
+out_n, out_p = size("out_n", "nmos"), size("out_p", "pmos")
 print(f"dff.py: drawing from {SIZING}")
 
 cell = sg13.Rows("dff")

@@ -3,7 +3,6 @@
 import math
 import os
 import sys
-import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -16,19 +15,16 @@ OUT = globals().get("out", "build/gds/ota.gds")
 TAP = 1.0
 GAP = 1.5
 TRUNK_PITCH = 0.6
+NARROWEST = {}
 
 
 def grid_up(value, pitch=sg13.TAP_PITCH):
     return snap(math.ceil(value / pitch - 1e-6) * pitch)
 
 
-def size(role, stacked=False):
-    entry = roles[role]
-    if entry.get("ng", 1) != 1:
-        sg13.fail(f"ota.py: {role} has ng = {entry['ng']}, but only single gates are drawn")
-    if not stacked and entry.get("stack", 1) != 1:
-        sg13.fail(f"ota.py: {role} is drawn as one device, not a stack of {entry['stack']}")
-    return float(entry["w"]), float(entry["l"]), int(entry.get("stack", 1))
+def size(role, kind, stacked=False):
+    width, length, _, count = sg13.device_size(roles, "ota", role, kind, stack=stacked, limits=NARROWEST.get(role, ()))
+    return width, length, count
 
 
 def middle(span):
@@ -36,18 +32,17 @@ def middle(span):
 
 
 # Read the sizing
-with open(SIZING, "rb") as file:
-    roles = tomllib.load(file)["ota"]["devices"]
-tail = size("tail")
-inputs = size("input")
-rdeg = size("rdeg", stacked=True)
-pmirror = size("pmirror")
-pcascode = size("pcascode")
-nmirror = size("nmirror", stacked=True)
-ncascode = size("ncascode")
-sink = size("pcas_sink", stacked=True)
-pdiode = size("pcas_diode", stacked=True)
-ndiode = size("ncas_diode", stacked=True)
+roles = sg13.read_devices(SIZING, "ota")
+tail = size("tail", "nmos")
+inputs = size("input", "nmos")
+rdeg = size("rdeg", "rhigh", stacked=True)
+pmirror = size("pmirror", "pmos")
+pcascode = size("pcascode", "pmos")
+nmirror = size("nmirror", "nmos", stacked=True)
+ncascode = size("ncascode", "nmos")
+sink = size("pcas_sink", "nmos", stacked=True)
+pdiode = size("pcas_diode", "pmos", stacked=True)
+ndiode = size("ncas_diode", "nmos", stacked=True)
 
 # Check what the floorplan assumes
 for first, second, devices in ((tail, sink, "MB and MBP"), (pmirror, pcascode, "the PMOS mirrors and cascodes")):

@@ -1,7 +1,9 @@
 # SG13G2 drawing helpers
 
 import math
+import os
 import sys
+import tomllib
 
 import pya
 
@@ -42,18 +44,102 @@ TAP_MARGIN = 0.08
 CONTACT = 0.16
 
 
+# Smallest sizes that the SG13_dev PCells draw whole and the kit's deck accepts, by device type.
+# A MOS finger under 0.3 um gets a dog-bone diffusion, which the chains here cannot abut.
+LIMITS = {
+    "nmos": [("w/ng", 0.3, "the smallest width whose contacts fit (CntB.a1, Gat.d)"),
+             ("l", 0.13, "the shortest gate (Gat.a)")],
+    "pmos": [("w/ng", 0.3, "the smallest width whose contacts fit (CntB.a1, Gat.d)"),
+             ("l", 0.13, "the shortest gate (Gat.a)")],
+    "rhigh": [("w", 0.5, "the narrowest rhigh body (Rhi.a)"),
+              ("l", 0.96, "the shortest rhigh body that the PCell draws (rhigh_minL)")],
+    "cmim": [("w", 1.14, "the narrowest MIM (MIM.a)"),
+             ("l", 1.14, "the narrowest MIM (MIM.a)")],
+}
+MIM_AREA = (1.3, 5625.0)
+
+
 def fail(message):
     # Exit with a status of 1, because KLayout ends a script quietly and with status 0 on SystemExit("text")
     sys.stderr.write(message + "\n")
     sys.exit(1)
 
 
-def single_size(roles, role, script):
-    """(w, l) of a role that must be one device with one finger."""
-    entry = roles[role]
-    if entry.get("ng", 1) != 1 or entry.get("stack", 1) != 1:
-        fail(f"{script}: {role} must be a single device with one finger")
-    return float(entry["w"]), float(entry["l"])
+def read_devices(path, cell):
+    """The devices table of a cell in a sizing file."""
+    script = f"{cell}.py"
+    try:
+        with open(path, "rb") as file:
+            sizing = tomllib.load(file)
+    except OSError as error:
+        fail(f"{script}: cannot read the sizing {path}: {error.strerror}")
+    except tomllib.TOMLDecodeError as error:
+        fail(f"{script}: the sizing {path} is not valid TOML: {error}")
+    devices = sizing.get(cell, {}).get("devices") if isinstance(sizing.get(cell), dict) else None
+    if not isinstance(devices, dict):
+        fail(f"{script}: the sizing {path} has no table {cell}.devices")
+    return devices
+
+
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+def device_size(devices, cell, role, kind, fingers=False, stack=False, limits=()):
+    """(w, l, ng, stack) of a device, or a failure naming the rule that the drawn device would break.
+
+    fingers and stack allow ng and stack above 1. limits are the generator's own minimums,
+    as in LIMITS, under which its wiring around the device breaks the deck.
+    """
+    script, path = f"{cell}.py", f"{cell}.devices.{role}"
+    entry = devices.get(role)
+    if not isinstance(entry, dict):
+        fail(f"{script}: the sizing has no device {path}")
+    if entry.get("type", kind) != kind:
+        fail(f"{script}: {path} is a {entry['type']}, but is drawn as a {kind}")
+
+    # Read the numbers
+    sizes = {}
+    for key, default in (("w", None), ("l", None), ("ng", 1), ("stack", 1)):
+        value = entry.get(key, default)
+        if value is None:
+            fail(f"{script}: {path} has no {key}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            fail(f"{script}: {path}.{key} is {value!r}, not a number")
+        if key in ("ng", "stack") and (value < 1 or value != int(value)):
+            fail(f"{script}: {path}.{key} is {value!r}, not a whole number of at least 1")
+        sizes[key] = value
+    width, length, count, series = float(sizes["w"]), float(sizes["l"]), int(sizes["ng"]), int(sizes["stack"])
+    if count != 1 and not fingers:
+        fail(f"{script}: {path} has ng = {count}, but {cell} draws it with one finger")
+    if series != 1 and not stack:
+        fail(f"{script}: {path} has stack = {series}, but {cell} draws it as one device")
+
+    # Check the sizes against the kit and the generator
+    finger = "w" if count == 1 else "finger w/ng"
+    measures = {"w": width, "l": length}
+    if kind in ("nmos", "pmos"):
+        measures["w/ng"] = width / count
+    for key, value in measures.items():
+        if not on_grid(value):
+            name = finger if key == "w/ng" else key
+            fail(f"{script}: {path} {name} {value:g} um is off the {GRID * 1000:g} nm grid, which the PCell truncates")
+    for key, minimum, reason in LIMITS.get(kind, []) + list(limits):
+        if measures[key] < minimum - 1e-9:
+            name = finger if key == "w/ng" else key
+            fail(f"{script}: {path} {name} {measures[key]:g} um is below {minimum:g} um, {reason}")
+    if kind == "cmim":
+        area = width * length
+        if not MIM_AREA[0] <= area <= MIM_AREA[1]:
+            fail(f"{script}: {path} area {area:g} um2 is outside {MIM_AREA[0]:g} to {MIM_AREA[1]:g} um2, "
+                 "the MIM areas that the deck accepts (MIM.f, MIM.g)")
+    return width, length, count, series
+
+
+def single_size(devices, cell, role, kind, limits=()):
+    """(w, l) of a device that must be drawn as one device with one finger."""
+    width, length, _, _ = device_size(devices, cell, role, kind, limits=limits)
+    return width, length
 
 
 def um(value):
@@ -134,7 +220,15 @@ class Drawing:
         return pya.DBox(x1, y1, x2, y2)
 
     def save(self, path):
-        self.layout.write(path)
+        # Write beside the target and rename, so that a failed write leaves no partial GDS
+        stem, suffix = os.path.splitext(path)
+        partial = f"{stem}.partial{suffix}"
+        try:
+            self.layout.write(partial)
+            os.replace(partial, path)
+        finally:
+            if os.path.exists(partial):
+                os.remove(partial)
 
 
 class Pin:
@@ -435,6 +529,8 @@ class Rows:
 
     MARGIN = 0.8
     TRUNK_GAP = 1.0
+    # A narrower strip with its Via1 pad has less Metal1 than the area rule asks
+    NARROWEST = [("w/ng", 0.4, "the smallest width whose strip and via pad meet the Metal1 area (M1.d)")]
     TRUNK_PITCH = 0.6
     TAP = 1.0
     WELL_MARGIN = 0.4

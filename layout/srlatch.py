@@ -2,7 +2,6 @@
 
 import os
 import sys
-import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -14,15 +13,14 @@ OUT = globals().get("out", "build/gds/srlatch.gds")
 GAP = 0.6
 
 
-def size(role):
-    return sg13.single_size(roles, role, "srlatch.py")
+def size(role, kind):
+    return sg13.single_size(roles, "srlatch", role, kind, sg13.Rows.NARROWEST)
 
 
 # Read the sizing
-with open(SIZING, "rb") as file:
-    roles = tomllib.load(file)["srlatch"]["devices"]
-nand_n = size("nand_n")
-nand_p = size("nand_p")
+roles = sg13.read_devices(SIZING, "srlatch")
+nand_n = size("nand_n", "nmos")
+nand_p = size("nand_p", "pmos")
 print(f"srlatch.py: drawing from {SIZING}")
 
 # Place the two NAND gates as mirror images, external inputs outside

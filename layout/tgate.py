@@ -2,7 +2,6 @@
 
 import os
 import sys
-import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -16,11 +15,9 @@ GAP = 0.8
 WELL_GAP = 4.2
 
 
-def size(role, fingers=False):
-    entry = roles[role]
-    if entry.get("stack", 1) != 1 or (not fingers and entry.get("ng", 1) != 1):
-        sg13.fail(f"tgate.py: {role} must be a single device" + ("" if fingers else " with one finger"))
-    return float(entry["w"]), float(entry["l"]), int(entry.get("ng", 1))
+def size(role, kind, fingers=False):
+    width, length, count, _ = sg13.device_size(roles, "tgate", role, kind, fingers, limits=sg13.Rows.NARROWEST)
+    return width, length, count
 
 
 def extent(lengths):
@@ -32,11 +29,10 @@ def strips(fingers):
 
 
 # Read the sizing
-with open(SIZING, "rb") as file:
-    roles = tomllib.load(file)["tgate"]["devices"]
-enable_n, enable_p = size("enable_n"), size("enable_p")
-driver_n, driver_p = size("driver_n"), size("driver_p")
-switch_n, switch_p = size("switch_n", True), size("switch_p", True)
+roles = sg13.read_devices(SIZING, "tgate")
+enable_n, enable_p = size("enable_n", "nmos"), size("enable_p", "pmos")
+driver_n, driver_p = size("driver_n", "nmos"), size("driver_p", "pmos")
+switch_n, switch_p = size("switch_n", "nmos", True), size("switch_p", "pmos", True)
 print(f"tgate.py: drawing from {SIZING}")
 
 cell = sg13.Rows("tgate")
