@@ -25,7 +25,9 @@ INSET = 2.03
 # Bottom plate ties: one every TIE_PITCH along each side, none within CORNER_CLEAR of a corner
 TIE_PITCH = 8.0
 CORNER_CLEAR = 4.0
-NARROWEST = []
+# Smaller plates bring the TopMetal1 reaches of neighbouring corners too close, found with the kit's DRC
+CORNER_REACH = "the smallest plate side whose corner reaches keep their TopMetal1 spacing (TM1.b)"
+NARROWEST = [("w", 6.65, CORNER_REACH), ("l", 6.65, CORNER_REACH)]
 
 
 def fail(message):

@@ -29,7 +29,19 @@ LEVEL_2 = 0.66
 BUFFER_TOP_CLEARANCE = 0.35
 # Buffer NMOS to PMOS spacing, 0.31 um on each side of the NWell edge (NW.c, NW.d), which also holds a gate contact
 BUFFER_GAP = 0.62
-NARROWEST = {}
+
+# Narrowest devices for the wiring around them, found with the kit's DRC. pre_tail and pre_input are per finger.
+AREA = "the smallest width whose strip and via pad meet the Metal1 area (M1.d)"
+NARROWEST = {
+    "pre_tail": [("w/ng", 1.1, "the narrowest finger whose four-row strap vias keep their Metal1 spacing to the "
+                               "next row (M1.b)")],
+    "pre_input": [("w/ng", 6.3, "the narrowest finger whose strips reach the PN track (M1.b, M1.d)")],
+    "pre_diode": [("w/ng", 0.4, AREA)],
+    "pre_cross": [("w/ng", 0.4, AREA)],
+    "latch_input": [("w/ng", 0.8, "the narrowest whose strip vias keep their Metal1 spacing (M1.b)")],
+    "latch_nmos": [("w/ng", 0.8, "the narrowest whose strip vias keep their Metal1 spacing (M1.b)")],
+    "buffer_pmos": [("w/ng", 0.35, "the narrowest that keeps the buffer NMOS 1 um from the well ring's nBuLay (NBL.e)")],
+}
 
 
 def grid_up(value, pitch=sg13.TAP_PITCH):

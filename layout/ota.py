@@ -15,7 +15,19 @@ OUT = globals().get("out", "build/gds/ota.gds")
 TAP = 1.0
 GAP = 1.5
 TRUNK_PITCH = 0.6
-NARROWEST = {}
+
+# Narrowest devices for the wiring around them, found with the kit's DRC
+AREA = "the smallest width whose strip and via pad meet the Metal1 area (M1.d)"
+# Channel C4 is 0.6 um taller than the PMOS mirrors are wide and holds five nets at a 0.46 um pitch
+CHANNEL = "the narrowest whose rows leave channel C4 room for its five tracks"
+NARROWEST = {
+    "tail": [("w/ng", 0.57, "the smallest width whose source strip meets the Metal1 area (M1.d)")],
+    "pcas_sink": [("w/ng", 0.57, "the smallest width whose source strip meets the Metal1 area (M1.d)")],
+    "input": [("w/ng", 0.4, AREA)],
+    "pmirror": [("w/ng", 1.24, CHANNEL)],
+    "pcascode": [("w/ng", 1.24, CHANNEL)],
+    "ncascode": [("w/ng", 0.42, "the smallest width whose drain and source stubs keep their Metal2 spacing (M2.b)")],
+}
 
 
 def grid_up(value, pitch=sg13.TAP_PITCH):

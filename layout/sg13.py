@@ -52,7 +52,7 @@ LIMITS = {
     "pmos": [("w/ng", 0.3, "the smallest width whose contacts fit (CntB.a1, Gat.d)"),
              ("l", 0.13, "the shortest gate (Gat.a)")],
     "rhigh": [("w", 0.5, "the narrowest rhigh body (Rhi.a)"),
-              ("l", 0.96, "the shortest rhigh body that the PCell draws (rhigh_minL)")],
+              ("l", 0.5, "the shortest rhigh body (Rhi.a, Rhi.f)")],
     "cmim": [("w", 1.14, "the narrowest MIM (MIM.a)"),
              ("l", 1.14, "the narrowest MIM (MIM.a)")],
 }
@@ -529,11 +529,11 @@ class Rows:
 
     MARGIN = 0.8
     TRUNK_GAP = 1.0
-    # A narrower strip with its Via1 pad has less Metal1 than the area rule asks
-    NARROWEST = [("w/ng", 0.4, "the smallest width whose strip and via pad meet the Metal1 area (M1.d)")]
     TRUNK_PITCH = 0.6
     TAP = 1.0
     WELL_MARGIN = 0.4
+    # A narrower strip with its Via1 pad has less Metal1 than the area rule asks
+    NARROWEST = [("w/ng", 0.4, "the smallest width whose strip and via pad meet the Metal1 area (M1.d)")]
 
     def __init__(self, name, ground="VSS", supply="VDDD"):
         self.name, self.ground, self.supply = name, ground, supply
