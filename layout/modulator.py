@@ -47,6 +47,8 @@ class Cell:
 
     def __init__(self, layout, name):
         path = os.path.join(FOLDER, f"{name}.gds")
+        if not os.path.isfile(path):
+            fail(f"{path} is missing, so {name} must be drawn first")
         source = pya.Layout()
         source.read(path)
         top = source.cell(name)

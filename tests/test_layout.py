@@ -66,7 +66,7 @@ def refused(done, out, message):
     lines = done.stderr.strip().splitlines()
     assert len(lines) == 1 and message in lines[0], done.stderr
     assert "Traceback" not in done.stderr
-    assert not Path(out).exists()
+    assert not Path(out).exists() and not list(Path(out).parent.glob("*.partial.*"))
 
 
 def kit_drc(gds, top, folder):
@@ -75,8 +75,8 @@ def kit_drc(gds, top, folder):
     flat = {"run_mode": "flat", "no_recommended": "false"}
     front = {"run_mode": "deep"} | {f"no_{part}": "true" for part in ("beol", "offgrid", "angle", "pin", "forbidden")}
     runs = [("extra", deck / "rule_decks" / "sg13g2_maximal.drc", flat, "maximum ruleSet completed"),
-            ("front", deck / "ihp-sg13g2.drc", flat | front, "completed"),
-            ("back", deck / "ihp-sg13g2.drc", flat | {"no_feol": "true"}, "completed")]
+            ("front", deck / "ihp-sg13g2.drc", flat | front, r"tables '[\w ]+' completed"),
+            ("back", deck / "ihp-sg13g2.drc", flat | {"no_feol": "true"}, r"tables '[\w ]+' completed")]
     folder.mkdir(parents=True, exist_ok=True)
 
     def run(name, script, switches, finished):
@@ -94,6 +94,15 @@ def kit_drc(gds, top, folder):
     with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
         found = [rule for rules in pool.map(lambda arguments: run(*arguments), runs) for rule in rules]
     return {rule: found.count(rule) for rule in sorted(set(found))}
+
+
+def test_kit_drc_finds_a_narrow_wire(tmp_path):
+    done = subprocess.run(["klayout", "-zz", "-r", str(CASES / "narrow_metal.py"), "-rd", f"out={tmp_path / 'narrow.gds'}"],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    found = kit_drc(tmp_path / "narrow.gds", "narrow", tmp_path / "drc")
+    print(f"the kit's DRC found {found}")
+    assert "M1.a" in found
 
 
 def test_ota_draws(tmp_path):
@@ -176,6 +185,11 @@ def test_garbled_sizing_is_refused(tmp_path, change, says):
 def test_garbled_sizing_is_refused_by_every_cell(tmp_path, cell, change, says):
     done = draw(f"{cell}.py", sized(tmp_path, change), tmp_path / f"{cell}.gds")
     refused(done, tmp_path / f"{cell}.gds", says)
+
+
+def test_modulator_without_its_cells_is_refused(tmp_path):
+    done = draw("modulator.py", SIZING, tmp_path / "modulator.gds")
+    refused(done, tmp_path / "modulator.gds", f"modulator.py: {tmp_path / 'ota.gds'} is missing, so ota must be drawn first")
 
 
 def test_sizing_that_is_not_toml_is_refused(tmp_path):
