@@ -18,11 +18,12 @@ TRUNK_PITCH = 0.6
 
 # Narrowest devices for the wiring around them, found with the kit's DRC
 AREA = "the smallest width whose strip and via pad meet the Metal1 area (M1.d)"
+BARE = "the smallest width whose strips without a via meet the Metal1 area (M1.d)"
 # Channel C4 is 0.6 um taller than the PMOS mirrors are wide and holds five nets at a 0.46 um pitch
 CHANNEL = "the narrowest whose rows leave channel C4 room for its five tracks"
 NARROWEST = {
-    "tail": [("w/ng", 0.57, "the smallest width whose source strip meets the Metal1 area (M1.d)")],
-    "pcas_sink": [("w/ng", 0.57, "the smallest width whose source strip meets the Metal1 area (M1.d)")],
+    "tail": [("w/ng", 0.57, BARE)],
+    "pcas_sink": [("w/ng", 0.57, BARE)],
     "input": [("w/ng", 0.4, AREA)],
     "pmirror": [("w/ng", 1.24, CHANNEL)],
     "pcascode": [("w/ng", 1.24, CHANNEL)],

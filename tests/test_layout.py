@@ -138,18 +138,22 @@ def test_narrow_flip_flop_device_is_refused(tmp_path):
     assert "M1.d" in done.stderr
 
 
-def limit_name(limit):
+def past(limit):
     return f"{limit['paths'][0]}={limit['refused']}"
 
 
-@pytest.mark.parametrize("limit", LIMITS, ids=limit_name)
+def inside(limit):
+    return f"{limit['paths'][0]}={limit['drawn']}"
+
+
+@pytest.mark.parametrize("limit", LIMITS, ids=past)
 def test_size_past_a_limit_is_refused(tmp_path, limit):
     out = tmp_path / f"{limit['cell']}.gds"
     done = draw(f"{limit['cell']}.py", sized(tmp_path, {path: limit["refused"] for path in limit["paths"]}), out)
     refused(done, out, limit["says"])
 
 
-@pytest.mark.parametrize("limit", [limit for limit in LIMITS if "drawn" in limit], ids=limit_name)
+@pytest.mark.parametrize("limit", [limit for limit in LIMITS if "drawn" in limit], ids=inside)
 def test_size_inside_a_limit_draws_clean(tmp_path, limit):
     cell, out = limit["cell"], tmp_path / f"{limit['cell']}.gds"
     done = draw(f"{cell}.py", sized(tmp_path, {path: limit["drawn"] for path in limit["paths"]}), out)

@@ -108,7 +108,7 @@ cell = "ota"
 paths = ["ota.devices.tail.w", "ota.devices.pcas_sink.w"]
 refused = 0.56
 drawn = 0.57
-says = "ota.py: ota.devices.tail w 0.56 um is below 0.57 um, the smallest width whose source strip meets the Metal1 area (M1.d)"
+says = "ota.py: ota.devices.tail w 0.56 um is below 0.57 um, the smallest width whose strips without a via meet the Metal1 area (M1.d)"
 
 [[limit]]
 cell = "ota"
