@@ -48,13 +48,12 @@ def prepare(folder, name=KIT):
 def header(corner, name=KIT, mismatch=False, seed=0):
     """Model and condition lines of one corner; a seed draws one mismatch sample."""
     models = model_folder(name)
-    mismatch = mismatch or bool(seed)
-    section = f"mos_{corner.process}" + ("_mismatch" if mismatch else "")
+    suffix = "_mismatch" if mismatch or seed else ""
     return "\n".join([
         f"* corner {corner.name}",
-        f".lib {models / 'cornerMOSlv.lib'} {section}",
-        f".lib {models / 'cornerRES.lib'} res_{corner.res}",
-        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}{suffix}",
+        f".lib {models / 'cornerRES.lib'} res_{corner.res}{suffix}",
+        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}{suffix}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
         f".option {OPTIONS}",

@@ -32,7 +32,16 @@ def test_header_names_corner_sections():
     ss = spec.load(ROOT / "signoff" / "modulator.limits.toml").corner("ss")
     text = pdk.header(ss)
     assert "mos_ss" in text and "res_wcs" in text and "cap_wcs" in text and ".temp 85" in text and "vdd=1.14" in text
-    assert "mos_tt_mismatch" in pdk.header(TT, mismatch=True)
+    assert "mos_ss_mismatch" not in text and "res_wcs_mismatch" not in text
+
+
+def test_seeded_header_draws_every_mismatch():
+    ss = spec.load(ROOT / "signoff" / "modulator.limits.toml").corner("ss")
+    text = pdk.header(ss, seed=3)
+    print(text)
+    for section in ("mos_ss_mismatch", "res_wcs_mismatch", "cap_wcs_mismatch", "seed=3"):
+        assert section in text
+    assert "res_typ_mismatch" in pdk.header(TT, mismatch=True)
 
 
 def deck(body):
