@@ -77,7 +77,9 @@ input drives the NMOS next to ground, so SN and RN each see one NMOS and one
 PMOS gate in the same position. The StrongARM outputs therefore carry equal
 loads, which keeps the latch out of the comparator's offset. The layout
 keeps SN and RN on one routing track between Q and QN, and sign-off's Magic
-extraction gives 1.58 fF of wiring on SN and 1.60 fF on RN.
+extraction gives 1.58 fF of wiring on SN and 1.60 fF on RN (the sum of the
+wiring capacitors on each net in the extracted netlist of ``signoff run
+signoff/modulator.toml`` at commit 8b2fb16).
 
 D flip-flop
 ~~~~~~~~~~~
@@ -136,7 +138,9 @@ halves the time constant at ss and -20 C. It also removes the 0.5 V to 0.6 V
 of reverse bias from the PMOS junction on VMEM. With the same devices and
 the body at VDDD, ``benches/logic.sp`` gave 11.6 ns at ss and -20 C, and the open
 switch pushed 44 pA (ss) and 55 pA (ff, 85 C, 1.14 V) into VMEM, against the
-15 pA and 16 pA that it draws now.
+15 pA and 16 pA that it draws now (``leak_pa`` under Results). Those runs of
+the variant are recorded in commit 531b0e6 and are not rerun, because the
+variant is not drawn.
 
 The switch is sized at ss, 1.14 V and -20 C with wcs capacitors, where both
 devices are weakest with both terminals near 0.6 V. Its time constant with
@@ -144,7 +148,7 @@ devices are weakest with both terminals near 0.6 V. Its time constant with
 period. At turn-off the channel charge of the NMOS pulls VMEM down and that
 of the PMOS pushes it up. The PMOS is one ninth wider than the NMOS, which
 makes the two steps cancel at ff. With both devices 16 um wide, the same
-bench gave -0.22 mV at ff.
+bench gave -0.22 mV at ff (recorded in commit 531b0e6, not rerun).
 
 Sizing
 ------
@@ -258,8 +262,8 @@ Results
 -------
 
 The figures below are from ``pytest -s -m sim tests/test_logic.py`` at commit
-4b84800, and you can rerun them with the same command. The test runs
-``benches/logic.sp`` on the committed cells through kokif with each
+8b2fb16, on the schematic, and you can rerun them with the same command. The
+test runs ``benches/logic.sp`` on the committed cells through kokif with each
 condition's model sections, temperature, supply and the simulator options of
 sign-off. The last two columns are the crossings ss at -20 C (1.14 V, wcs
 capacitors) and ff at 85 C and 1.14 V. The test requires ``logic_errors`` to
@@ -359,7 +363,9 @@ of these operating points at tt, ss and ff. A closed switch moves the OTA's
 zero-input current. The table gives ``zero_current_signed_pa`` of
 ``benches/ota_dc.sp`` in pA at VRST and at VTH, with the flip-flop's master
 node held through 1 kOhm to either state, from ``pytest -s -m sim
-tests/test_operating_state.py -k zero_current`` at commit 4b84800.
+tests/test_operating_state.py -k zero_current`` at commit 8b2fb16, on the
+schematic. The open row agrees within 0.05 pA with the bench as committed,
+whose figures the OTA page gives (OTA of the modulator, section Results).
 
 .. list-table::
    :header-rows: 1
@@ -369,7 +375,7 @@ tests/test_operating_state.py -k zero_current`` at commit 4b84800.
      - ss
      - ff
    * - open
-     - 5.1 / -1.91
+     - 5.10 / -1.91
      - -10.5 / -16.3
      - 16.0 / 1.52
    * - closed
@@ -402,21 +408,24 @@ on the left and the QN trunk on the right.
      - Size (um)
      - Area reported by sign-off (um2)
    * - srlatch
-     - 10.5 x 10.5
+     - 10.6 x 10.6
      - 112
    * - dff
-     - 27.5 x 15.3
+     - 27.6 x 15.3
      - 423
    * - tgate
-     - 14.6 x 26.5
+     - 14.7 x 26.6
      - 389
 
-``signoff run signoff/modulator.toml --only drc,lvs`` passes DRC and LVS for
-all three cells. The same bench, run at each condition above on the netlists
-of sign-off's Magic extraction (``signoff run signoff/modulator.toml --only
-pex``), gives no logic error, ``reset_tau_ns`` within 0.5 % of the schematic
-figure, and ``injection_mv`` between -0.11 mV (ff) and -0.02 mV (ff, 85 C,
-1.14 V).
+The sizes are the bounding boxes of the layouts that ``make all`` drew at
+commit 8b2fb16, and the areas and the DRC and LVS results are from
+``signoff run signoff/modulator.toml`` at the same commit, which passes DRC
+and LVS for all three cells. The same bench, run at each condition above on
+the netlists of sign-off's Magic extraction, gave no logic error,
+``reset_tau_ns`` within 0.5 % of the schematic figure, and ``injection_mv``
+between -0.11 mV (ff) and -0.02 mV (ff, 85 C, 1.14 V). Those runs are
+recorded in commit 531b0e6, with the bench of that commit, and have not been
+repeated since.
 
 Known limits
 ------------
