@@ -19,9 +19,10 @@ own. Each load is a PMOS diode (ML1, ML2) with a cross-coupled PMOS (MX1,
 MX2) of 0.6 times its width beside it. The cross-coupled pair cancels part of
 the diode conductance, which raises the gain to between 6.0 and 7.9 while the
 output common mode stays between 0.58 V and 0.82 V over the corners and the
-two crossings below (``benches/preamp_gain.sp``, run at each of them by
-``tests/test_comparator.py``). That common mode keeps the latch's NMOS inputs
-well on.
+two crossings below. These figures are from ``benches/preamp_gain.sp`` on
+the schematic, run at each condition by ``pytest -s -m sim
+tests/test_comparator.py`` at commit 8b2fb16. That common mode keeps the
+latch's NMOS inputs well on.
 
 The StrongARM latch has a clocked tail MS0, an input pair MS1 and MS2 driven
 by the preamplifier outputs, cross-coupled inverters MS3 to MS6, and four
@@ -80,21 +81,24 @@ INN, and OUTP falls otherwise.
 
 The tail is 80 times as wide as the 25 nA reference device but carries about
 3.3 uA, not 2 uA, because its 5 um fingers and its higher drain voltage do
-not mirror the 1 um reference exactly. A tail near 1 uA met every binding
-row but lost decisions at 100 MHz, where the preamplifier output did not
-settle between alternating inputs. The preamplifier current was raised so
-that the 100 MHz stretch row is met as well.
+not mirror the 1 um reference exactly. In the same test run the gain bench
+draws 3.37 uA at tt and 3.01 uA to 3.96 uA over the conditions, nearly all
+of it in the tail. A tail near 1 uA met every binding row but lost
+decisions at 100 MHz, where the preamplifier output did not settle between
+alternating inputs (runs recorded in commit 8deb9be). The preamplifier
+current was raised so that the 100 MHz stretch row is met as well on the
+schematic.
 
 Results
 -------
 
-The figures are from ``signoff sim signoff/modulator.toml BENCH --schematic``
-at each corner, from the revision in which the benches held the comparator
-alone and the comparator had no output inverters. The benches now hold the
-whole modulator, and ``doc/modulator.rst`` gives their figures after
-extraction. The crossings are ss at -20 C (``--corner ss --at
-temp=-20``, which keeps 1.14 V and wcs passives) and ff at 85 C and 1.14 V
-(``--corner ff --at vdd=1.14 --at temp=85``).
+The benches hold the whole modulator. The table gives their figures on the
+schematic at commit 8b2fb16, from ``signoff sim signoff/modulator.toml
+comparator comparator_fast kickback --schematic`` at the three corners and
+at the two crossings, ss at -20 C (``--corner ss --at temp=-20``, which keeps
+1.14 V and wcs passives) and ff at 85 C and 1.14 V (``--corner ff --at
+vdd=1.14 --at temp=85``). ``comparator.supply_ua`` is the VDDD current of
+the modulator over one clock period, so it includes the reset logic.
 
 .. list-table::
    :header-rows: 1
@@ -106,29 +110,53 @@ temp=-20``, which keeps 1.14 V and wcs passives) and ff at 85 C and 1.14 V
      - ss, -20 C
      - ff, 85 C, 1.14 V
    * - ``comparator.resolve_ns``, 10 MHz
+     - 0.30
+     - 0.50
      - 0.19
-     - 0.35
-     - 0.12
-     - 0.54
-     - 0.17
+     - 0.72
+     - 0.25
    * - ``comparator_fast.resolve_ns``, 100 MHz
-     - 0.22
-     - 0.37
-     - 0.16
-     - 0.57
+     - 0.36
+     - 0.59
      - 0.24
+     - 0.79
+     - 0.32
    * - ``comparator.supply_ua``, average at 10 MHz
-     - 3.76
-     - 3.87
-     - 3.54
-     - 4.28
-     - 3.44
+     - 3.95
+     - 4.04
+     - 3.77
+     - 4.45
+     - 3.71
    * - ``kickback.threshold_shift_mv``
      - 0.011
-     - 0.013
-     - 0.007
+     - 0.012
+     - 0.006
      - 0.011
      - 0.008
+
+At tt the 40 ``offset_mv`` values that ``signoff sim signoff/modulator.toml
+offset --schematic --samples 40`` printed at commit 8b2fb16 have a standard
+deviation of 2.21 mV and a mean of 0.62 mV, computed from its run logs.
+After extraction the same seeds give 3.54 mV and 0.68 mV, which the
+Integrate-and-fire modulator page explains in its section Sign-off. The
+specification's rows are a sigma of at most 4 mV and mean plus and minus
+three sigma within 12 mV. The design aims at 3.0 mV and a mean within 1 mV,
+so that 40 samples pass with margin.
+
+The offset at the other conditions has not been rerun on the current
+benches. The table gives it on the schematic from commit 8deb9be, when the
+benches held the comparator alone and the comparator had no output
+inverters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, -20 C
+     - ff, 85 C, 1.14 V
    * - offset sigma, 40 samples (mV)
      - 2.17
      - 2.22
@@ -141,12 +169,6 @@ temp=-20``, which keeps 1.14 V and wcs passives) and ff at 85 C and 1.14 V
      - -0.52
      - -0.46
      - -0.64
-
-The offset figures are the standard deviation and mean of the 40
-``offset_mv`` values that ``signoff sim ... offset --samples 40`` printed,
-computed from its run logs. The specification's rows are a sigma of at most
-4 mV and mean plus and minus three sigma within 12 mV. The design aims at
-3.0 mV and a mean within 1 mV, so that 40 samples pass with margin.
 
 Benches
 -------
