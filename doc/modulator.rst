@@ -14,8 +14,8 @@ closes the reset switch that returns VMEM to VRST. For a DC input the rate is
 after the integrator of the reference thesis (Design of a Low Power
 Transmitter for UWB Applications, Section 4.1.3). The schematic is
 ``cells/modulator.spice``, rendered from ``blocks/modulator/templates``, and
-its parts are described in ``doc/ota.rst``, ``doc/comparator.rst`` and
-``doc/logic.rst``.
+its parts are described in the pages OTA of the modulator, Comparator and Reset
+logic.
 
 Ports
 -----
@@ -51,12 +51,13 @@ Ports
 Membrane capacitor
 ------------------
 
-Cmem is one cap_cmim plate of 63.25 um by 63.25 um, 6.0 pF nominal, with the
-top plate on VMEM. It is sized at ff, where Gm is highest and the bcs
+Cmem is one cap_cmim plate of 63.25 um by 63.25 um, 6.0 pF nominal by hand
+at the kit's 1.5 fF/um2, with the top plate on VMEM. It is sized at ff, where Gm is highest and the bcs
 capacitors are 10 % low, so that 150 mV integrates over at least 150 clock
-periods. The spike-rate bench measures the whole membrane node at 6.23 pF at
-tt, 6.77 pF at ss and 5.57 pF at ff on the extracted modulator, and one
-firing period at 150 mV and ff takes 166 clock periods.
+periods. On the extracted modulator the spike-rate bench measures the whole
+membrane node at 6.27 pF at tt, 6.80 pF at ss and 5.57 pF at ff, and one
+firing period at 150 mV and ff takes 166 clock periods (``cmem_pf`` and the
+firing period in the logs of the sign-off run below).
 
 Layout
 ------
@@ -64,16 +65,17 @@ Layout
 ``layout/modulator.py`` places the drawn cells and routes them. The OTA sits
 in its own guard ring at the bottom, the comparator and Cmem above it, and the
 logic in a row at the top, more than 70 um from the OTA. VDDA and VDDD have
-separate Metal5 rails. The block measures 104.7 um by 143.8 um (15063 um2,
+separate Metal5 rails. The block measures 104.8 um by 143.8 um (15063 um2,
 against the specification's 20000 um2 stretch row).
 
 Sign-off
 --------
 
-The figures are from the ``signoff run signoff/modulator.toml`` of ``.ci/run``
-on a clean clone, on the extracted modulator (Magic's extraction, because
-sign-off refuses the klayout-pex netlist, see ``signoff/pending``). That run
-ended with SIGNOFF PASS.
+The figures are from ``signoff run signoff/modulator.toml -j 3`` at commit
+8b2fb16, after ``make all``, on the extracted modulator (Magic's extraction,
+because sign-off refuses the klayout-pex netlist, see ``signoff/pending``).
+That run ended with SIGNOFF OPEN. Every row that it measured is met, and the
+one open item is the OTA input offset row, which has no bench yet.
 
 .. list-table::
    :header-rows: 1
@@ -90,9 +92,13 @@ ended with SIGNOFF PASS.
      - 250 nA
      - 163.5 nA
      - ss
+   * - OTA input offset, mean plus and minus 3 sigma
+     - within 1 mV
+     - not measured yet (step 6)
+     - tt, ss, ff, 40 samples
    * - Spike-rate error
      - within 5 %
-     - -2.36 %
+     - -2.35 %
      - ff, 150 mV
    * - Modulator current
      - 12 uA
@@ -110,6 +116,10 @@ ended with SIGNOFF PASS.
      - within 12 mV
      - 11.29 mV
      - tt, 40 samples
+   * - ENOB (stretch)
+     - at least 6 bit
+     - not measured yet (step 10)
+     - tt
    * - 100 MHz decision (stretch)
      - 2 ns
      - missed (a wrong decision)
@@ -120,7 +130,7 @@ ended with SIGNOFF PASS.
      -
    * - Zero-input current (own budget)
      - 95 pA
-     - 23.1 pA
+     - 16.6 pA
      - ss
    * - Threshold shift (own budget)
      - -0.33 to 0.75 mV
@@ -131,33 +141,41 @@ ended with SIGNOFF PASS.
      - 0.18 mV
      - ff, 30 mV
 
-The offset sigma of 3.54 mV on the extracted modulator against 2.2 mV on the
-schematic is a sampling effect, not a property of the layout. The flat
-extracted netlist orders its devices differently, so the same 40 seeds draw
-other values for each device. Applying one netlist's draws to the other moved
-each offset by only 0.23 mV (standard deviation over the 40 seeds), and seeds
-20001 to 20040 (``--seed 2``) gave 2.07 mV extracted and 2.52 mV on the
-schematic. A linear fit of the offsets to the device draws puts the true
+The offset sigma of 3.54 mV on the extracted modulator against 2.21 mV on
+the schematic (``signoff sim signoff/modulator.toml offset --schematic
+--samples 40`` at the same commit) is a sampling effect, not a property of
+the layout. The flat extracted netlist orders its devices differently, so
+the same 40 seeds draw other values for each device. In runs recorded in
+commit 6b9273c, applying one netlist's draws to the other moved each offset
+by only 0.23 mV (standard deviation over the 40 seeds), and seeds 20001 to
+20040 (``--seed 2``) gave 2.07 mV extracted and 2.52 mV on the schematic. A
+linear fit of the offsets to the device draws in the same runs put the true
 sigma near 2.5 mV, led by the preamplifier pair (1.9 mV) and the latch input
-pair divided by the preamplifier gain (1.2 mV). Both offset rows are met, the
-3-sigma row with only 0.7 mV of margin for these 40 seeds.
+pair divided by the preamplifier gain (1.2 mV). Both offset rows are met,
+the 3-sigma row with only 0.7 mV of margin for these 40 seeds.
 
-The 100 MHz stretch row is met on the schematic and missed after extraction
-at ff, where one decision repeats the previous one. The preamplifier output
-settles with a time constant of about 11 ns, as long as the 100 MHz period,
-and couplings of under 1 fF from CLK and from the decision outputs DECP and
-DECN onto its outputs PN and PP act as hysteresis. Moving those couplings to
-ground in the extracted netlist removed the wrong decision. At 10 MHz the
+The 100 MHz stretch row is met on the schematic (0.59 ns worst, at ss, in
+the runs of the Comparator page, section Results) and missed after
+extraction at ff, where one decision repeats the previous one. In runs
+recorded in commit 6b9273c, the preamplifier output settled with a time
+constant of about 11 ns, as long as the 100 MHz period, and couplings of
+under 1 fF from CLK and from the decision outputs DECP and DECN onto its
+outputs PN and PP acted as hysteresis. Moving those couplings to ground in
+the extracted netlist removed the wrong decision. At 10 MHz the
 preamplifier has about five time constants to settle.
 
 Simulation cost
 ---------------
 
 One clock period of the extracted modulator costs 0.16 s of one core in
-``spike_rate``, measured over the 15 runs of the clean-clone CI run (7406
-clock periods in 1202 s, eight runs at a time on eight cores). The plan's
-estimate was 0.1 s. An earlier sign-off run with an abstol of 1e-14 cost
-0.33 s per period.
+``spike_rate``, measured over the 15 runs of the clean-clone CI run recorded
+in commit 84ac871 (7406 clock periods in 1202 s, eight runs at a time on
+eight cores). The plan's estimate was 0.1 s. An earlier sign-off run with an
+abstol of 1e-14 cost 0.33 s per period. In the sign-off run at commit
+8b2fb16, three runs at a time on a shared machine with a load of about
+nine on eight logical cores, the same 15 runs took 1.33 s of wall time per
+clock period (8761 s for 6592 periods). The cost has not been measured again on an idle machine,
+so the budget below still rests on the CI run.
 
 .. list-table:: CI budget
    :header-rows: 1
@@ -197,6 +215,8 @@ estimate was 0.1 s. An earlier sign-off run with an abstol of 1e-14 cost
      - about 20
 
 The bench rows are the run times of each ngspice run of that CI run, summed
-by bench. The whole ``.ci/run`` took 416 s on eight cores. It has not been
-timed on two cores, and no bench needed to be shortened. ENOB at tt (10000
-periods, about 27 core minutes at this cost) is not in CI yet.
+by bench. The whole ``.ci/run`` took 416 s
+on eight cores. It has not been timed on two cores, and no bench needed to
+be shortened. The ENOB bench is not written yet and comes in step 10 of the
+order of work (Kokif architecture, section Order of work). At 0.16 s per
+period its 10000 periods at tt would cost about 27 core minutes.
