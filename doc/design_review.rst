@@ -8,6 +8,27 @@ would fail, and each fix went into the plan. No limit of the specification
 was changed. A step number in the last column refers to the order of work in
 Kokif architecture, section Order of work.
 
+The failing cases are worked by hand from the plan's numbers, and the few
+simulated figures among them say where they come from. The figures in the
+last column are from the runs below at commit 8b2fb16, except where a cell
+names another commit.
+
+.. list-table:: Runs
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - View
+   * - DC
+     - ``signoff sim signoff/modulator.toml ota_dc --schematic``
+     - schematic
+   * - sign-off
+     - ``signoff run signoff/modulator.toml -j 3``
+     - sign-off's Magic extraction of the modulator
+   * - test
+     - ``.venv/bin/pytest -s -m sim`` on the test file that the cell names
+     - schematic
+
 .. list-table::
    :header-rows: 1
    :widths: 4 14 34 7 22 27
@@ -25,18 +46,20 @@ Kokif architecture, section Order of work.
        0.6 nA against about 4 nA of signal at 30 mV and puts the rate 12 to
        16 % low at tt and ss. On the schematic at tt, 10 um simple mirrors
        leaked 5.4 nA and plain low-voltage cascodes 110 pA (160 pA at ss).
+       These are from a schematic check after the review (Design review of
+       the plan, finding 1), entered here in commit ef7680f, and are not
+       rerun because those mirrors are not in the design.
      - high
      - Cascoded mirrors. The zero-input current must stay under 95 pA (2.5 %
        of the signal at 30 mV) at VRST and at VTH at every corner, and the
        aim is 40 pA.
      - ``zero_current_pa`` from ``benches/ota_dc.sp`` at VRST (0.600 V) and
        VTH (0.665 V), with the cascoded mirrors now in ``cells/ota.spice``.
-       The schematic figures from ``signoff sim signoff/modulator.toml
-       ota_dc --schematic`` are 1.2 / 3.4 pA at tt, 11.2 / 16.2 pA at ss and
-       2.9 / 3.9 pA at ff (at VRST / VTH). On the extracted modulator the
-       stretch row ``zero_input_current`` and its ``[[goal]]`` at 95 pA hold
-       it (23.1 pA worst, at ss), and ``spike_rate`` at 30 mV at ss gave
-       -0.76 % in the clean-clone CI run.
+       Run DC gave 5.10 / -1.91 pA at tt, -10.5 / -16.3 pA at ss and
+       16.0 / 1.51 pA at ff (signed, at VRST / VTH). On the extracted
+       modulator the stretch row ``zero_input_current`` and its ``[[goal]]``
+       at 95 pA hold it, with 16.6 pA worst at ss in the sign-off run, where
+       ``spike_rate`` at 30 mV at ss gave -0.61 %.
    * - 2
      - Comparator kickback moves the threshold
      - The StrongARM input device takes 7 to 20 fC from VMEM (about 5 pF) at
@@ -48,10 +71,11 @@ Kokif architecture, section Order of work.
      - A continuously biased preamplifier ahead of the latch (3.3 uA, raised
        from the planned 1 uA for the 100 MHz stretch row).
      - ``benches/kickback.sp`` leaves VMEM free on 6 pF in front of the
-       comparator alone and gave shifts of 0.007 to 0.013 mV at every corner
-       and crossing. ``spike_rate.threshold_shift_mv`` on the whole
-       modulator, held by a ``[[goal]]``, and ``spike_rate`` at 150 mV at ff
-       come in step 4.
+       comparator alone. Its runs on the schematic at every corner and
+       crossing (Comparator, section Results) gave shifts of 0.006 to 0.012
+       mV. ``spike_rate.threshold_shift_mv`` on the whole modulator is held
+       by a ``[[goal]]``, with 0.38 mV worst (tt, 150 mV) in the sign-off
+       run, where ``spike_rate`` at 150 mV at ff gave -2.35 %.
    * - 3
      - CI cannot finish in 60 minutes
      - At an estimated 0.1 s of one core per clock period, 15 spike-rate runs
@@ -64,27 +88,30 @@ Kokif architecture, section Order of work.
        1 ns maximum time step, a CI search over the DC and comparator stages
        with recorded transient figures, and a hard 60-minute limit on the CI
        run.
-     - ``doc/modulator.rst`` gives 0.16 s of one core per clock period of
-       the extracted modulator, measured over its ``spike_rate`` runs, and
-       the CI budget rebuilt from it (about 35 core minutes). ``.ci/run``
-       stops itself after 60 minutes, and took 416 s on a clean clone on
-       eight cores.
+     - Integrate-and-fire modulator, section Simulation cost, gives 0.16 s
+       of one core per clock period of the extracted modulator, measured
+       over the ``spike_rate`` runs of the clean-clone CI run recorded in
+       commit 84ac871, and the CI budget rebuilt from it (about 35 core
+       minutes). ``.ci/run`` stops itself after 60 minutes, and took 416 s
+       on eight cores in that run.
    * - 4
      - Gm equation lacks the slope factor
      - The input pair's bulk is the substrate, so the source term is
        n*RDEG*I0*x. Without n the plan gave a Gm0 of 136 nS instead of 107
        nS at tt, and a degeneration patch to 0.6 times RDEG would be
        predicted at -18.5 % at ff but read about -9.6 %, which passes the row
-       and lets the fault through.
+       and lets the fault through (figures of the review, entered in commit
+       ef7680f and not rerun).
      - medium
      - The slope factor n on the degeneration term, taken from a DC fit of
        the kit model. The fault patch cuts RDEG to a half or less and is
        confirmed at every corner.
      - ``tests/test_equations.py`` holds ``kokif/equations.py``, with n and
        the other inputs from a DC fit at the pair's operating point, to
-       ``ota_dc.gm0_ns`` within 1 % and to ``gm_dev_pct`` at tt, ss and ff. The short-degeneration fault,
-       with ``signoff sim`` of ``ota_dc`` at ff on the patch, comes in
-       step 6.
+       ``ota_dc.gm0_ns`` within 1 % and to ``gm_dev_pct`` at tt, ss and ff.
+       In its test run the equation's Gm0 was within 0.8 % of the bench. The
+       short-degeneration ``[[fault]]``, with ``signoff sim`` of ``ota_dc``
+       at ff on the patch, is not built yet and comes in step 6.
    * - 5
      - Clock excess sized at the wrong corner
      - Cmem was sized for 200 periods with the typical Gm. At ff, where Gm
@@ -94,10 +121,11 @@ Kokif architecture, section Order of work.
      - medium
      - Cmem sized at ff. The rate error is kept as a signed budget at ff and
        150 mV, at ss and 30 mV, and at the ss crossing with bcs passives.
-     - Cmem is 6.0 pF, and one firing period at 150 mV at ff takes 166
-       clock periods on the extracted modulator. ``spike_rate`` at 150 mV at
-       ff gave -2.36 %, the worst of the row, in the clean-clone CI run. The
-       ss crossing with bcs passives comes in the crossing study of step 8.
+     - Cmem is 6.0 pF, and in the sign-off run one firing period at 150 mV
+       at ff took 166 clock periods on the extracted modulator, with a rate
+       error of -2.35 %, the worst of the row. The ss crossing with bcs
+       passives after extraction is not run yet and comes in the crossing
+       study of step 8.
    * - 6
      - Reset switch weakest when cold
      - With both terminals of the transmission gate at 0.6 V and 1.14 V of
@@ -111,10 +139,11 @@ Kokif architecture, section Order of work.
        at ff. The shortest benches are run at the crossings on the schematic
        before layout.
      - ``tests/test_logic.py`` runs ``benches/logic.sp`` at tt, ss, ff and
-       both crossings and holds the switch time constant to 7.7 ns (5.5 ns
-       at ss, 1.14 V, -20 C). ``spike_rate.reset_residual_mv`` held by a
-       ``[[goal]]`` comes in step 4, and the run after extraction at the
-       crossing in step 8.
+       both crossings and holds the switch time constant to 7.7 ns. Its test
+       run gave 5.46 ns at ss, 1.14 V, -20 C. ``spike_rate.reset_residual_mv``
+       is held by a ``[[goal]]`` on the extracted modulator, with 0.18 mV
+       worst (ff, 30 mV) in the sign-off run. The run after extraction at
+       the crossing is not made yet and comes in step 8.
    * - 7
      - Offset budget does not close
      - A StrongARM has a gain of only about 2 before it latches, so a 1 um /
@@ -127,12 +156,15 @@ Kokif architecture, section Order of work.
        a sigma of 3.0 mV or less and a mean within 1 mV, and both offset rows
        are scored on the 40 fixed seeds for every candidate that reaches the
        transient stage.
-     - ``benches/offset.sp`` with 40 samples on the schematic gave a sigma of
-       2.17 mV and a mean of -0.54 mV at tt (``signoff sim ... offset
-       --samples 40``), and ``tests/test_scoring.py`` scores as infeasible
-       recorded offsets whose first 10 give a sigma under 4 mV but whose 40
-       fail the 3-sigma row. ``tests/test_comparator.py`` holds the
-       preamplifier gain at 5 or more at every corner and crossing.
+     - ``benches/offset.sp`` with 40 samples at tt gave a sigma of 2.21 mV
+       and a mean of 0.62 mV on the schematic (``signoff sim
+       signoff/modulator.toml offset --schematic --samples 40``), and
+       3.54 mV and 0.68 mV after extraction in the sign-off run,
+       whose 3-sigma row reached 11.29 mV. ``tests/test_scoring.py`` scores
+       as infeasible recorded offsets whose first 10 give a sigma under 4 mV
+       but whose 40 fail the 3-sigma row. ``tests/test_comparator.py`` holds
+       the preamplifier gain at 5 or more at every corner and crossing, and
+       its test run gave 6.01 at the least (ff, 85 C, 1.14 V).
    * - 8
      - Unbalanced-pair fault crashes instead of failing
      - A quarter-width input device needs four times the current density,
@@ -143,7 +175,8 @@ Kokif architecture, section Order of work.
      - The trim search spans the supply and prints a clipped offset instead
        of failing.
      - ``benches/offset.sp`` bisects over the whole supply. The
-       unbalanced-pair ``[[fault]]`` run in CI comes in step 6.
+       unbalanced-pair ``[[fault]]`` is not built yet, and its run in CI
+       comes with the input-pair fault of step 7.
    * - 9
      - Scoring cannot run the detector
      - Every detector row is a stretch row, so no row is binding,
@@ -154,10 +187,10 @@ Kokif architecture, section Order of work.
      - ``block.toml`` names the search rows and gives a scale for each zero
        limit. The detector benches print continuous margins beside the
        flags.
-     - A pytest in step 2 that scores the detector specification from
-       recorded figures, with the flags in both orders, a value exactly at
-       the zero limit and one just past it. A block with no search row must
-       fail with a clear message.
+     - ``tests/test_scoring.py`` scores a detector block from recorded
+       figures, with the flags in both orders, a value exactly at the zero
+       limit and one just past it, and requires a block with no search row
+       or with a zero limit and no scale to fail with a clear message.
    * - 10
      - Parallel search repeats trials and loses them on a kill
      - Eight workers seeded alike propose the same start-up sizings, and ten
@@ -168,10 +201,10 @@ Kokif architecture, section Order of work.
      - A sampler seed per worker from the study seed and the worker number,
        constant_liar with more than one worker, stale running trials marked
        failed and queued again, and a budget counted in finished trials.
-     - A pytest in step 5 with an analytic objective and two workers. It
-       must find no repeated parameters in the first ten trials, and after a
-       worker is killed and the study resumed, no running trial and a total
-       equal to the budget.
+     - ``tests/test_search.py`` runs an analytic objective with two
+       workers. It requires no repeated parameters in the first ten trials,
+       and after a worker is killed and the study resumed, no running trial
+       and a total equal to the budget.
    * - 11
      - Mirror lengths beyond the model's range
      - The plan asked for mirrors of 10 um or longer, but the kit's lv model
@@ -191,13 +224,16 @@ Kokif architecture, section Order of work.
        while it holds FIRE low, so the latch needs about 12 mV of
        preamplifier output to fire. In ``benches/spike_rate.sp`` at tt and
        150 mV on the schematic, the comparator fired 1.9 mV above VTH and
-       the rate was 2.7 % low.
+       the rate was 2.7 % low. The run is recorded in commit ee32f01, from
+       a draft of the bench before it was committed, and cannot be rerun
+       because the comparator now has its output inverters.
      - high
      - Two equal inverters on each latch output inside the comparator, so
        that the latch sees the same load whatever the SR latch holds. The
-       same run then fired 0.07 mV above VTH with a rate error of +0.04 %.
+       same run then fired 0.07 mV above VTH with a rate error of +0.04 %,
+       recorded in the same commit.
      - ``spike_rate.threshold_shift_mv`` held by a ``[[goal]]`` on the whole
-       modulator (step 4).
+       modulator, with 0.38 mV worst (tt, 150 mV) in the sign-off run.
    * - 13
      - OTA mismatch swamps the signal at 30 mV
      - Found by a later reading of the plan and confirmed on the schematic.
