@@ -52,9 +52,9 @@ Membrane capacitor
 ------------------
 
 Cmem is one cap_cmim plate of 63.25 um by 63.25 um, 6.0 pF nominal by hand
-at the kit's 1.5 fF/um2, with the top plate on VMEM. It is sized at ff, where Gm is highest and the bcs
-capacitors are 10 % low, so that 150 mV integrates over at least 150 clock
-periods. On the extracted modulator the spike-rate bench measures the whole
+at the kit's 1.5 fF/um2, with the top plate on VMEM. It is sized at ff,
+where Gm is highest and the bcs capacitors are 10 % low, so that 150 mV
+integrates over at least 150 clock periods. On the extracted modulator the spike-rate bench measures the whole
 membrane node at 6.27 pF at tt, 6.80 pF at ss and 5.57 pF at ff, and one
 firing period at 150 mV and ff takes 166 clock periods (``cmem_pf`` and the
 firing period in the logs of the sign-off run below).
@@ -65,8 +65,9 @@ Layout
 ``layout/modulator.py`` places the drawn cells and routes them. The OTA sits
 in its own guard ring at the bottom, the comparator and Cmem above it, and the
 logic in a row at the top, more than 70 um from the OTA. VDDA and VDDD have
-separate Metal5 rails. The block measures 104.8 um by 143.8 um (15063 um2,
-against the specification's 20000 um2 stretch row).
+separate Metal5 rails. The block measures 104.8 um by 143.8 um, and the
+sign-off run below reports 15063 um2 against the specification's 20000 um2
+stretch row.
 
 Sign-off
 --------
@@ -74,8 +75,9 @@ Sign-off
 The figures are from ``signoff run signoff/modulator.toml -j 3`` at commit
 8b2fb16, after ``make all``, on the extracted modulator (Magic's extraction,
 because sign-off refuses the klayout-pex netlist, see ``signoff/pending``).
-That run ended with SIGNOFF OPEN. Every row that it measured is met, and the
-one open item is the OTA input offset row, which has no bench yet.
+That run ended with SIGNOFF OPEN. Every binding row that it measured is
+met, and the one open item is the OTA input offset row, which has no bench
+yet. The 100 MHz stretch row is missed.
 
 .. list-table::
    :header-rows: 1
