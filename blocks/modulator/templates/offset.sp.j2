@@ -28,7 +28,8 @@ let count = 0
 while count < 16
   let centre = (bottom + top) / 2
   alter Vmembrane dc = $&centre
-  tran 50p {{ '%g' % (1.7 * period) }} 0 1n
+  * Keep the step under 0.5 ns: with 1 ns, gear stalled on IBIAS at a clock edge for some mismatch samples
+  tran 50p {{ '%g' % (1.7 * period) }} 0 0.5n
   let spike_at_op = v(spike)[0]
   print spike_at_op
   * the sign of the output difference over the second evaluation phase is the decision
