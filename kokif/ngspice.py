@@ -11,7 +11,8 @@ FIGURE = re.compile(r"^([A-Za-z_]\w*) = (.*)$")
 FLOAT = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 ERRORS = re.compile(r"(?im)^(?:error\b.*|.*\berror:.*|.*fatal.*|.*could not find.*|.*unknown subckt.*|.*measure .* failed.*|"
                     r".*no such vector.*|.*aborted.*|.*(?:nodeset|ic) on non-existent node.*)$")
-TIMEOUT_SECONDS = 900
+# Stop a hung run only: the spike-rate run at 30 mV took 1181 s on one core of a loaded machine
+TIMEOUT_SECONDS = 3600
 
 
 class RunError(Exception):
