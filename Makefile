@@ -32,9 +32,10 @@ cells: netlists
 	cp $(addprefix build/cells/,$(addsuffix .spice,$(CELLS))) cells/
 
 # Draw layouts
+# Give each drawing its own TMPDIR, because the kit's PCells write fixed file names there
 build/gds/%.gds: layout/%.py layout/sg13.py layout/matched.py $(SIZING)
-	@mkdir -p build/gds
-	klayout -zz -r layout/$*.py -rd sizing=$(SIZING) -rd out=$@
+	@mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -r layout/$*.py -rd sizing=$(SIZING) -rd out=$@
 
 # The modulator places the other cells as drawn
 build/gds/modulator.gds: $(addprefix build/gds/,$(addsuffix .gds,ota comparator srlatch dff tgate cmem))
