@@ -1,5 +1,7 @@
 """Logic state at the operating points of the benches"""
 
+import dataclasses
+import re
 from pathlib import Path
 
 import pytest
@@ -133,3 +135,28 @@ def test_zero_current_is_open_switch(corner, tmp_path):
               + "; gm0_ns = " + ", ".join(f"{value:.5g}" for value in figures[state]["gm0_ns"]))
     for bench, opened in zip(figures["bench"]["zero_current_signed_pa"], figures["open"]["zero_current_signed_pa"]):
         assert abs(bench - opened) < 0.05
+
+
+# Levels from the corner and the conditions
+CLOCKED = ("spike_rate", "power", "comparator", "offset")
+LITERAL = re.compile(r"(?<![\w.])(?:0\.6|0\.665|65m|0\.065|1\.2|100n|50n|10meg|1e\+07)(?![\w.])")
+
+
+@pytest.mark.parametrize("name", TEMPLATES)
+def test_template_levels_follow_the_conditions(name):
+    modulator = block_file.load(ROOT / "blocks" / "modulator")
+    changed = dataclasses.replace(modulator, conditions={"vrst": 0.55, "vref": 0.07, "clock_hz": 5e6})
+    tables = sizing.read(modulator.sizing)
+    point = next(point for corner, bench, point, seed in evaluate.plan(modulator) if bench == name)
+    text = evaluate.deck(changed, tables, "ss", name, point, 0)
+    bench = text[text.rindex(".ends"):]
+    print(f"{name}: {sorted(set(LITERAL.findall(bench))) or 'no literal level'}")
+    assert not LITERAL.findall(bench)
+    assert "0.55" in bench and "0.07" in bench
+    if name in CLOCKED:
+        assert "2e-07" in bench
+
+
+def test_literal_level_is_found():
+    assert LITERAL.findall("Vthreshold vth 0 0.665\nVclock clk 0 pulse(0 1.2 50n)") == ["0.665", "1.2", "50n"]
+    assert not LITERAL.findall("Vthreshold vth 0 {vrst + vref}\nVclock clk 0 pulse(0 {vdd} 1e-07 0.65)")
