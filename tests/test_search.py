@@ -213,6 +213,14 @@ def recorded_runs(modulator, path=RECORDED):
     return runs
 
 
+def test_every_recorded_run_gave_figures():
+    modulator = block.load(ROOT / "blocks" / "modulator", ROOT)
+    runs = recorded_runs(modulator)
+    failed = {key: run.error for key, run in runs.items() if run.error}
+    print(f"{len(runs)} recorded runs, {len(failed)} without figures")
+    assert not failed
+
+
 class RecordedTransients(search.BlockEvaluator):
     """The modulator's evaluator with stage 2 read from recorded figures instead of simulated."""
 
