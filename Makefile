@@ -12,7 +12,7 @@ TEMPLATES := $(wildcard blocks/modulator/templates/*.j2)
 CELLS := ota comparator srlatch dff tgate cmem modulator
 DRAWN := ota comparator srlatch dff tgate cmem modulator
 
-.PHONY: all venvs netlists cells layout extract test signoff check size clean
+.PHONY: all venvs netlists cells layout extract test test-layout test-benches signoff check size clean
 
 all: netlists layout extract
 
@@ -48,8 +48,15 @@ build/pex/%.spice: build/gds/%.gds cells/%.spice
 
 extract: $(addprefix build/pex/,$(addsuffix .spice,$(DRAWN)))
 
+# Run the layout tests beside the rest, since their kit DRC runs take half of the time
 test: $(PYTEST) netlists
-	$(PYTEST) -v tests
+	$(MAKE) --no-print-directory -j2 test-layout test-benches
+
+test-layout: $(PYTEST) netlists
+	$(PYTEST) -v -p no:cacheprovider tests/test_layout.py
+
+test-benches: $(PYTEST) netlists
+	$(PYTEST) -v -p no:cacheprovider tests --ignore=tests/test_layout.py
 
 signoff: all
 	signoff run signoff/modulator.toml

@@ -79,13 +79,14 @@ let capacitance = (falling - rising) / (2 * 1m * 2 * pi * 1meg)
 let cmem_pf = 1e12 * capacitance
 print cmem_pf
 
-* applied input and reference with RSTN raised as above, and a stop time of 1.5 expected periods
+* applied input and reference with RSTN raised as above, and a stop time of 1.2 expected periods;
+* a period that runs past it is 17 % long and misses the row, and the measurements then fail
 alter VAPPLY dc = 1
 dc VHOLD 0 1 0.1
 let applied = v(vinp)[10] - v(vinn)[10]
 let reference = v(vth)[10] - v(vrst)[10]
 let expected = capacitance * reference / (gm * applied)
-let finish = 250n + 1.5 * expected + 1u
+let finish = 250n + 1.2 * expected + 1u
 
 * one firing period from the release of RSTN with the membrane node free and the wobble off
 alter RFORCE = 1e12
