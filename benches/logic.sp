@@ -3,7 +3,7 @@
 .include ../cells/dff.spice
 .include ../cells/tgate.spice
 
-.param vdd=1.2
+* vdd comes from the corner: signoff and the tests put the corner's header here
 .param vrst=0.6 vref=65m cmem=6.6p
 .param vmem0={vrst + vref}
 .csparam vdd={vdd}

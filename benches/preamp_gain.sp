@@ -1,7 +1,7 @@
 * Comparator preamplifier gain around the threshold
 .include ../cells/comparator.spice
 
-.param vdd=1.2
+* vdd comes from the corner: signoff and the tests put the corner's header here
 .param vrst=0.6 vref=65m ibias=25n
 .param vth={vrst + vref}
 

@@ -7,7 +7,7 @@
 .include ../cells/tgate.spice
 .include ../cells/modulator.spice
 
-.param vdd=1.2
+* vdd comes from the corner: signoff and the tests put the corner's header here
 .param vin=150m vrst=0.6 vref=65m ibias=25n
 .param release=250n
 

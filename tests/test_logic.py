@@ -1,5 +1,6 @@
 """Reset logic bench at the corners and crossings"""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -18,11 +19,17 @@ FIGURES = ["logic_errors", "clock_to_spike_ns", "spike_width_ns", "reset_tau_ns"
 TAU_LIMIT_NS = 7.7
 
 
+# Where a hand bench takes the corner's header. A bench must not set vdd itself: a later .param
+# overrides the corner's supply, so that every signoff run was at 1.2 V until this was found.
+HEADER_LINE = "\n* vdd comes from the corner: signoff and the tests put the corner's header here\n"
+
+
 def deck(corner):
     """The bench with the corner's models and conditions, reading the committed cells."""
     text = BENCH.read_text()
-    assert text.count("\n.param vdd=1.2\n") == 1, "benches/logic.sp no longer sets .param vdd=1.2 on a line of its own"
-    text = text.replace("\n.param vdd=1.2\n", "\n" + pdk.header(corner))
+    assert text.count(HEADER_LINE) == 1, "benches/logic.sp has no line where the corner's header goes"
+    assert not re.search(r"^\.param\s+vdd\s*=", text, re.M), "a hand bench sets vdd, which overrides the corner's supply"
+    text = text.replace(HEADER_LINE, "\n" + pdk.header(corner))
     return text.replace(".include ../cells/", f".include {ROOT / 'cells'}/")
 
 

@@ -50,11 +50,17 @@ TEMPLATE_SHORTER = {
 }
 
 
+# Where a hand bench takes the corner's header. A bench must not set vdd itself: a later .param
+# overrides the corner's supply, so that every signoff run was at 1.2 V until this was found.
+HEADER_LINE = "\n* vdd comes from the corner: signoff and the tests put the corner's header here\n"
+
+
 def hand_deck(name, corner):
     """A hand bench with the corner's models and conditions, reading the committed cells."""
     text = (ROOT / "benches" / f"{name}.sp").read_text()
-    assert text.count("\n.param vdd=1.2\n") == 1, f"benches/{name}.sp no longer sets .param vdd=1.2 on a line of its own"
-    text = text.replace("\n.param vdd=1.2\n", "\n" + pdk.header(corner))
+    assert text.count(HEADER_LINE) == 1, f"benches/{name}.sp has no line where the corner's header goes"
+    assert not re.search(r"^\.param\s+vdd\s*=", text, re.M), "a hand bench sets vdd, which overrides the corner's supply"
+    text = text.replace(HEADER_LINE, "\n" + pdk.header(corner))
     return text.replace(".include ../cells/", f".include {ROOT / 'cells'}/")
 
 
