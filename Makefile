@@ -9,8 +9,8 @@ export KLAYOUT_PATH
 
 SIZING := blocks/modulator/sizing.toml
 TEMPLATES := $(wildcard blocks/modulator/templates/*.j2)
-CELLS := ota comparator srlatch dff tgate cmem modulator
-DRAWN := ota comparator srlatch dff tgate cmem modulator
+CELLS := ota comparator srlatch dff tgate cmem rotator modulator
+DRAWN := ota comparator srlatch dff tgate cmem rotator modulator
 
 .PHONY: all venvs netlists cells layout extract test test-layout test-benches signoff check size clean
 
@@ -37,8 +37,9 @@ build/gds/%.gds: layout/%.py layout/sg13.py layout/matched.py $(SIZING)
 	@mkdir -p build/gds build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -r layout/$*.py -rd sizing=$(SIZING) -rd out=$@
 
-# The modulator places the other cells as drawn
-build/gds/modulator.gds: $(addprefix build/gds/,$(addsuffix .gds,ota comparator srlatch dff tgate cmem))
+# The rotator stacks the drawn flip-flop, and the modulator places the other cells as drawn
+build/gds/rotator.gds: build/gds/dff.gds
+build/gds/modulator.gds: $(addprefix build/gds/,$(addsuffix .gds,ota comparator srlatch dff tgate cmem rotator))
 
 layout: $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
 

@@ -1,5 +1,6 @@
 # Modulator layout
 
+import itertools
 import math
 import os
 import sys
@@ -32,6 +33,10 @@ RAIL = 0.8
 FLIP = (180, True)
 QUARTER = (270, False)
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+# Rotation lines from the rotator to the OTA's left edge
+SWITCHES = ["SWT", "SWTN", "SWP", "SWPN", "SWF", "SWFN"]
+# IBIAS rises this far inside the OTA and the comparator
+BIAS_INSET = 3.0
 
 
 def fail(message):
@@ -336,8 +341,29 @@ def bridges(first, second):
     return count
 
 
+def runs(net, x):
+    """The Metal3 runs (y, left, right) of a rotation line that jogs at column x."""
+    source, target = sources[net], targets[net]
+    if source.y == target.y:
+        return [(source.y, source.x, target.x)]
+    return [(source.y, source.x, x), (target.y, x, target.x)]
+
+
+def apart(first, second):
+    (y1, left1, right1), (y2, left2, right2) = first, second
+    reach = 2 * PAD_HALF_WIDTH + sg13.METAL_SPACE
+    return (abs(y1 - y2) >= sg13.METAL_WIDTH["Metal3"] + sg13.METAL_SPACE - 1e-6
+            or left1 >= right2 + reach or left2 >= right1 + reach)
+
+
+def closeness(order):
+    """Jog lengths weighted by nearness to the OTA, so that the longest jogs take the columns furthest from IBIAS."""
+    return sum(abs(sources[net].y - targets[net].y) * (x - switch_columns[0]) for net, x in zip(SWITCHES, order))
+
+
 drawing = sg13.Drawing("modulator")
-cells = {name: Cell(drawing.layout, name) for name in ("ota", "comparator", "cmem", "srlatch", "dff", "tgate")}
+names = ("ota", "comparator", "cmem", "srlatch", "dff", "tgate", "rotator")
+cells = {name: Cell(drawing.layout, name) for name in names}
 for name, cell in cells.items():
     print(f"modulator.py: read {name}, {cell.box.width():.2f} x {cell.box.height():.2f} um")
 
@@ -351,8 +377,12 @@ beside = ["INN", "CLK"] + [net for net in ("OUTN", "OUTP") if sides[net] == "rig
 outside = [net for net in ("OUTN", "OUTP") if sides[net] == "left"]
 print(f"modulator.py: comparator columns for {', '.join(beside + outside)}")
 
-# Place the OTA, then the comparator above it, moved right for columns on its left
-ota = Block(drawing, cells["ota"], 0, 0)
+# Leave the left side to the rotator, and place the OTA past a column for each rotation line
+rotator_cell = cells["rotator"]
+switch_columns = [snap(rotator_cell.box.width() + EDGE + index * PITCH) for index in range(len(SWITCHES))]
+ota = Block(drawing, cells["ota"], snap(switch_columns[-1] + EDGE), 0)
+
+# Place the comparator above the OTA, moved right for columns on its left
 row_y = snap(ota.top + LOW_GAP)
 edge_x = snap(ota.left + PAD_HALF_WIDTH)
 columns = {net: snap(edge_x + (index + 1) * PITCH) for index, net in enumerate(outside)}
@@ -371,8 +401,8 @@ channel_y = snap(max(comparator.top, cmem.top) + EDGE)
 tracks = {net: snap(channel_y + index * PITCH) for index, net in enumerate(channel)}
 logic_y = snap(tracks[channel[-1]] + EDGE)
 
-# Place the logic row: SR latch flipped so that SN and Q face the flip-flop, reset switch turned
-column_p = EDGE
+# Place the logic row over the OTA: SR latch flipped so that SN and Q face the flip-flop, reset switch turned
+column_p = snap(ota.left + EDGE)
 srlatch = Block(drawing, cells["srlatch"], column_p + EDGE, logic_y, FLIP)
 logic_columns = {net: snap(srlatch.right + EDGE + index * PITCH) for index, net in enumerate(["DECN", "FIRE", "CLK", "RSTN"])}
 dff = Block(drawing, cells["dff"], logic_columns["RSTN"] + EDGE, logic_y)
@@ -382,15 +412,30 @@ logic_top = max(srlatch.top, dff.top, tgate.top)
 upper = {"SPIKEN": snap(logic_top + EDGE), "RSTN": snap(logic_top + EDGE + PITCH)}
 top = snap(upper["RSTN"] + EDGE + 0.4)
 right = max(ota.right, cmem.right, tgate.right)
-for name, block in (("ota", ota), ("comparator", comparator), ("cmem", cmem), ("srlatch", srlatch), ("dff", dff),
-                    ("tgate", tgate)):
+
+# Raise the rotator to where its outputs line up best with the OTA's inputs, but keep it under the channel
+offsets = sorted(ota.pin(net, ["left"]).y - (point.y - rotator_cell.box.bottom)
+                 for net in SWITCHES for _, point in rotator_cell.labels[net])
+ceiling = snap(channel_y - EDGE - rotator_cell.box.height())
+if ceiling < 0:
+    fail(f"the rotator, {rotator_cell.box.height():.2f} um tall, does not fit under the channel at {channel_y:.2f} um")
+lift = min(max(offsets[len(offsets) // 2], 0), ceiling)
+rotator = Block(drawing, rotator_cell, 0, snap(lift))
+for name, block in (("rotator", rotator), ("ota", ota), ("comparator", comparator), ("cmem", cmem),
+                    ("srlatch", srlatch), ("dff", dff), ("tgate", tgate)):
     print(f"modulator.py: {name} at ({block.left:.2f}, {block.bottom:.2f}) to ({block.right:.2f}, {block.top:.2f})")
 print(f"modulator.py: placed the cells in {right:.2f} x {top:.2f} um")
 
-# Route IBIAS up the left edge to the comparator's tail
+# Route IBIAS up inside the OTA's and the comparator's left sides to keep it away from the rotation lines
 ibias = ota.pin("IBIAS", ["left"])
 nbias = comparator.pin("NBIAS", ["left"])
-route([(edge_x, ibias.y), (edge_x, nbias.y), (nbias.x, nbias.y)], start="Metal3")
+bias_x = snap(ota.left + BIAS_INSET)
+for pin in (ibias, nbias):
+    pad = pya.Box(dbu(bias_x - PAD_HALF_WIDTH), dbu(pin.y - sg13.PAD_HALF_HEIGHT),
+                  dbu(bias_x + PAD_HALF_WIDTH), dbu(pin.y + sg13.PAD_HALF_HEIGHT))
+    if not (pya.Region(pad) - net_shape(pin)).is_empty():
+        fail(f"the {pin.net} track ends before {BIAS_INSET} um into its cell, where IBIAS rises")
+route([(bias_x, ibias.y), (bias_x, nbias.y)], ["Metal4"], start="Metal3", end="Metal3")
 
 # Route VMEM from the OTA output to the capacitor's lower right corner
 vout = ota.pin("VOUT", ["right"])
@@ -456,15 +501,46 @@ route([(spiken.x, spiken.y), (logic_columns["SPIKEN"], spiken.y), (logic_columns
        (enable.x, upper["SPIKEN"]), (enable.x, enable.y)], ["Metal3", "Metal4", "Metal3", "Metal3"])
 print("modulator.py: routed the reset logic")
 
+# Take CLK along its channel track and RSTN along its track over the logic row, then down to the rotator
+rotator_clock = rotator.pin("CLK", ["top"])
+rotator_clear = rotator.pin("RSTN", ["top"])
+route([(logic_columns["CLK"], tracks["CLK"]), (rotator_clock.x, tracks["CLK"]), (rotator_clock.x, rotator_clock.y)])
+route([(logic_columns["RSTN"], upper["RSTN"]), (rotator_clear.x, upper["RSTN"]), (rotator_clear.x, rotator_clear.y)])
+
+# Route the rotation lines to the OTA, each jog in its own column, in a column order that keeps the Metal3 runs apart
+sources = {net: rotator.pin(net, ["right"]) for net in SWITCHES}
+targets = {net: ota.pin(net, ["left"]) for net in SWITCHES}
+
+
+orders = []
+for order in itertools.permutations(switch_columns):
+    planned = {net: runs(net, x) for net, x in zip(SWITCHES, order)}
+    if all(apart(first, second) for one, other in itertools.combinations(SWITCHES, 2)
+           for first in planned[one] for second in planned[other]):
+        orders.append(order)
+if not orders:
+    fail("no order of the rotation line columns keeps their Metal3 runs apart")
+order = min(orders, key=closeness)
+for net, x in zip(SWITCHES, order):
+    source, target = sources[net], targets[net]
+    if source.y == target.y:
+        route([(source.x, source.y), (target.x, target.y)])
+    else:
+        route([(source.x, source.y), (x, source.y), (x, target.y), (target.x, target.y)])
+jogs = ", ".join(f"{net} {abs(sources[net].y - targets[net].y):.2f}" for net in SWITCHES)
+print(f"modulator.py: routed CLK, RSTN and the rotation lines to the rotator, with jogs of {jogs} um")
+
 # Take VRST from the switch's well net to the right edge, at its Metal3 track since its tap is too small for a stack
 well = tgate.pin("VRST")
 x, y = track_via(well, tgate.right, well.y)
 route([(x, y), (right - 0.1, y)], ["Metal4"])
 drawing.label("VRST", snap(right - 0.3), y, "Metal4")
 
-# Join the VDDD taps to a rail along the top edge
+# Join the VDDD taps to a rail along the top edge, the rotator's first so that the other stacks keep clear of it
 rail_y = snap(top - RAIL / 2 - 0.1)
-ends = []
+supply = rotator.pin("VDDD", ["top"])
+route([(supply.x, supply.y), (supply.x, rail_y)], ["Metal4"], end="Metal5")
+ends = [supply.x]
 for block in (comparator, srlatch, dff, tgate):
     tap = block.pin("VDDD")
     box = net_shape(tap).bbox().to_dtype(0.001)
@@ -488,8 +564,8 @@ print("modulator.py: tied the VDDA and VDDD taps")
 
 # Strap the guard rings together
 straps = 0
-for first, second in ((ota, comparator), (ota, cmem), (comparator, cmem), (comparator, srlatch), (comparator, dff),
-                      (cmem, dff), (cmem, tgate), (srlatch, dff), (dff, tgate)):
+for first, second in ((rotator, ota), (rotator, comparator), (ota, comparator), (ota, cmem), (comparator, cmem),
+                      (comparator, srlatch), (comparator, dff), (cmem, dff), (cmem, tgate), (srlatch, dff), (dff, tgate)):
     straps += bridges(first, second)
 print(f"modulator.py: strapped the guard rings at {straps} places")
 

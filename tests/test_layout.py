@@ -17,8 +17,8 @@ SIZING = ROOT / "blocks" / "modulator" / "sizing.toml"
 BLOCK = ROOT / "blocks" / "modulator" / "block.toml"
 CASES = ROOT / "tests" / "cases"
 KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
-# The modulator places the others from the folder that it is written to, so it comes last
-CELLS = ["ota", "comparator", "srlatch", "dff", "tgate", "cmem", "modulator"]
+# The rotator and the modulator place other cells from the folder that they are written to, so they come after them
+CELLS = ["ota", "comparator", "srlatch", "dff", "tgate", "cmem", "rotator", "modulator"]
 LIMITS = tomllib.loads((CASES / "layout_limits.toml").read_text())["limit"]
 
 
@@ -171,7 +171,9 @@ def test_size_inside_a_limit_draws_clean(tmp_path, limit):
     ({"ota.devices.nmirror.stack": 2.5}, "ota.py: ota.devices.nmirror.stack is 2.5, not a whole number"),
     ({"ota.devices.tail.type": "pmos"}, "ota.py: ota.devices.tail is a pmos, but is drawn as a nmos"),
     ({"ota.devices.input.w": float("nan")}, "ota.py: ota.devices.input.w is nan, not a number"),
-    ({"ota.devices.input.ng": 2}, "ota.py: ota.devices.input has ng = 2, but ota draws it with one finger"),
+    ({"ota.devices.tail.ng": 2}, "ota.py: ota.devices.tail has ng = 2, but ota draws it with one finger"),
+    ({"ota.devices.input.ng": 8}, "ota.py: M1 and M2 are drawn as 4 rows of 2 chains each, with sources at both ends "
+                                  "of a chain, so their ng must be a multiple of 16, not 8"),
     ({"ota": None}, "ota.py: the sizing"),
 ])
 def test_garbled_sizing_is_refused(tmp_path, change, says):
@@ -194,6 +196,11 @@ def test_garbled_sizing_is_refused_by_every_cell(tmp_path, cell, change, says):
 def test_modulator_without_its_cells_is_refused(tmp_path):
     done = draw("modulator.py", SIZING, tmp_path / "modulator.gds")
     refused(done, tmp_path / "modulator.gds", f"modulator.py: {tmp_path / 'ota.gds'} is missing, so ota must be drawn first")
+
+
+def test_rotator_without_its_flip_flop_is_refused(tmp_path):
+    done = draw("rotator.py", SIZING, tmp_path / "rotator.gds")
+    refused(done, tmp_path / "rotator.gds", f"rotator.py: {tmp_path / 'dff.gds'} is missing, so dff must be drawn first")
 
 
 def test_sizing_that_is_not_toml_is_refused(tmp_path):

@@ -27,9 +27,9 @@ says = "srlatch.py: srlatch.devices.nand_n l 0.125 um is below 0.13 um, the shor
 [[limit]]
 cell = "ota"
 paths = ["ota.devices.input.w"]
-refused = 2.003
-drawn = 2.005
-says = "ota.py: ota.devices.input w 2.003 um is off the 5 nm grid"
+refused = 128.003
+drawn = 128.08
+says = "ota.py: ota.devices.input w 128.003 um is off the 5 nm grid"
 
 [[limit]]
 cell = "tgate"
@@ -113,23 +113,30 @@ says = "ota.py: ota.devices.tail w 0.56 um is below 0.57 um, the smallest width 
 [[limit]]
 cell = "ota"
 paths = ["ota.devices.input.w"]
-refused = 0.39
-drawn = 0.4
-says = "ota.py: ota.devices.input w 0.39 um is below 0.4 um"
+refused = 25.36
+drawn = 25.44
+says = "ota.py: ota.devices.input finger w/ng 1.585 um is below 1.59 um, the narrowest finger whose rows hold the four source and drain tracks"
 
 [[limit]]
 cell = "ota"
 paths = ["ota.devices.pmirror.w", "ota.devices.pcascode.w"]
-refused = 1.23
-drawn = 1.24
-says = "ota.py: ota.devices.pmirror w 1.23 um is below 1.24 um, the narrowest whose rows leave channel C4 room for its five tracks"
+refused = 0.39
+drawn = 0.4
+says = "ota.py: ota.devices.pmirror w 0.39 um is below 0.4 um, the smallest width whose strip and via pad meet the Metal1 area (M1.d)"
 
 [[limit]]
 cell = "ota"
 paths = ["ota.devices.ncascode.w"]
-refused = 0.41
-drawn = 0.42
-says = "ota.py: ota.devices.ncascode w 0.41 um is below 0.42 um"
+refused = 0.39
+drawn = 0.4
+says = "ota.py: ota.devices.ncascode w 0.39 um is below 0.4 um"
+
+[[limit]]
+cell = "ota"
+paths = ["ota.devices.nswitch.w", "ota.devices.pswitch.w"]
+refused = 0.39
+drawn = 0.4
+says = "ota.py: ota.devices.nswitch w 0.39 um is below 0.4 um, the smallest width whose strip and via pad meet the Metal1 area (M1.d)"
 
 # Comparator
 [[limit]]

@@ -16,8 +16,9 @@ l = 10.0
 
 [ota.devices.input]
 type = "nmos"
-w = 2.0
-l = 4.0
+w = 128.0
+l = 10.0
+ng = 16
 
 [ota.devices.rdeg]
 type = "rhigh"
@@ -27,12 +28,12 @@ stack = 39
 
 [ota.devices.pmirror]
 type = "pmos"
-w = 2.0
+w = 4.0
 l = 10.0
 
 [ota.devices.pcascode]
 type = "pmos"
-w = 2.0
+w = 4.0
 l = 5.0
 
 [ota.devices.nmirror]
@@ -45,6 +46,16 @@ stack = 4
 type = "nmos"
 w = 8.0
 l = 5.0
+
+[ota.devices.nswitch]
+type = "nmos"
+w = 0.5
+l = 0.13
+
+[ota.devices.pswitch]
+type = "pmos"
+w = 0.5
+l = 0.13
 
 [ota.devices.pcas_sink]
 type = "nmos"

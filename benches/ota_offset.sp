@@ -1,0 +1,93 @@
+* Input-referred OTA offset in the modulator, averaged over the eight rotation states
+.include ../cells/ota.spice
+.include ../cells/cmem.spice
+.include ../cells/comparator.spice
+.include ../cells/srlatch.spice
+.include ../cells/dff.spice
+.include ../cells/tgate.spice
+.include ../cells/rotator.spice
+.include ../cells/modulator.spice
+
+* vdd comes from the corner: signoff and the tests put the corner's header here
+.param vrst=0.6 vref=65m ibias=25n
+
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vdd}
+IBIAS vdda ibias {ibias}
+VTH vth 0 {vrst + vref}
+VCM vcm 0 {vrst}
+VD vd 0 0
+EP vinp vcm vd 0 0.5
+EN vinn vcm vd 0 -0.5
+* membrane node held halfway between VRST and VTH; the reset switch's far end follows it, so that
+* its leakage is not read as OTA current
+VMEM vmem 0 {vrst + vref / 2}
+VSWITCH vswitch 0 {vrst + vref / 2}
+* clock low and clear released: every flip-flop holds what it was given
+VCLK clk 0 0
+VRSTN rstn 0 {vdd}
+XDUT vdda vddd 0 vinp vinn vswitch vth ibias clk rstn spike vmem modulator
+
+* The rotation state: bits b2, b3 and b4 drive SWP, SWT and SWF from flip-flops 2, 3 and 6 of
+* the divider. Each flip-flop's state is given to its master node MA and slave node SA; the initial
+* operating point of a transient holds them there and solves the rest. With its clock low a
+* flip-flop's master holds Q and its slave follows, so MA = Q; with its clock high the master follows
+* D = QN, so MA = QN. SA is QN in both cases. Flip-flops 0, 1, 4 and 5 hold 0, so flip-flop 2's
+* clock (C1) and flip-flop 6's (C5) are low, flip-flop 3 is clocked by SWP and flip-flop 4 by SWT.
+.param b2=0 b3=0 b4=0
+.ic v(xdut.xrot.xdiv0.ma)=0 v(xdut.xrot.xdiv0.sa)={vdd} v(xdut.xrot.xdiv1.ma)=0 v(xdut.xrot.xdiv1.sa)={vdd}
+.ic v(xdut.xrot.xdiv2.ma)={vdd * b2} v(xdut.xrot.xdiv2.sa)={vdd * (1 - b2)}
+.ic v(xdut.xrot.xdiv3.ma)={vdd * (b2 ? 1 - b3 : b3)} v(xdut.xrot.xdiv3.sa)={vdd * (1 - b3)}
+.ic v(xdut.xrot.xdiv4.ma)={vdd * b3} v(xdut.xrot.xdiv4.sa)={vdd}
+.ic v(xdut.xrot.xdiv5.ma)=0 v(xdut.xrot.xdiv5.sa)={vdd}
+.ic v(xdut.xrot.xdiv6.ma)={vdd * b4} v(xdut.xrot.xdiv6.sa)={vdd * (1 - b4)}
+* the spike flip-flop holds 0, as it does between firings
+.ic v(xdut.xff.ma)=0 v(xdut.xff.sa)={vdd}
+
+.control
+set num_threads=1
+let current = vector(8)
+let wrong = 0
+let spike_at_op = 0
+let state = 0
+while state < 8
+  let bit2 = state % 2
+  let bit3 = floor(state / 2) % 2
+  let bit4 = floor(state / 4)
+  alterparam b2 = $&bit2
+  alterparam b3 = $&bit3
+  alterparam b4 = $&bit4
+  reset
+  * the operating point is the transient's first point; 20 ns on show that the flip-flops hold
+  tran 1n 20n
+  let last = length(time) - 1
+  let current[state] = i(VMEM)[0]
+  let half = 0.5 * v(vddd)[0]
+  let read = (v(xdut.swp)[last] gt half) + 2 * (v(xdut.swt)[last] gt half) + 4 * (v(xdut.swf)[last] gt half)
+  let wrong = wrong + abs(read - state)
+  let spike_at_op = max(spike_at_op, vecmax(v(spike)))
+  let state_pa = current[state] * 1e12
+  echo "state_pa_$&state = $&state_pa"
+  let state = state + 1
+end
+print spike_at_op
+* a state that did not hold its bits voids the run: no offset is printed
+let rotation_errors = wrong
+print rotation_errors
+
+* transconductance in the last state, from a 1 mV step of the input
+alter VD dc = 1m
+tran 1n 20n
+let gm_ns = (i(VMEM)[0] - current[7]) / 1m * 1e9
+print gm_ns
+let spread_pa = 1e12 * (vecmax(current) - vecmin(current))
+print spread_pa
+* the input at which the current averaged over the eight states is zero
+let average = mean(current)
+if wrong eq 0
+  let vos_mv = -average / (gm_ns * 1e-9) * 1e3
+  print vos_mv
+end
+.endc
+
+.end
