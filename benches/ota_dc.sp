@@ -5,6 +5,7 @@
 .include ../cells/srlatch.spice
 .include ../cells/dff.spice
 .include ../cells/tgate.spice
+.include ../cells/rotator.spice
 .include ../cells/modulator.spice
 
 * vdd comes from the corner: signoff and the tests put the corner's header here

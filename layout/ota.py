@@ -37,6 +37,7 @@ NARROWEST = {
     "pmirror": [("w/ng", 0.4, AREA)],
     "pcascode": [("w/ng", 0.4, AREA)],
     "ncascode": [("w/ng", 0.4, AREA)],
+    "tail_cascode": [("w/ng", 0.395, AREA)],
     "nswitch": [("w/ng", 0.4, AREA)],
     "pswitch": [("w/ng", 0.4, AREA)],
 }
@@ -72,6 +73,7 @@ pmirror = size("pmirror", "pmos")
 pcascode = size("pcascode", "pmos")
 nmirror = size("nmirror", "nmos", stacked=True)
 ncascode = size("ncascode", "nmos")
+tail_cascode = size("tail_cascode", "nmos")
 nswitch = size("nswitch", "nmos")
 pswitch = size("pswitch", "pmos")
 sink = size("pcas_sink", "nmos", stacked=True)
@@ -114,10 +116,13 @@ drawing.hwire("Metal1", s2[0], s1[0], s2[1], 0.26)
 # Keep the substrate strip 0.31 um from the resistor's EXTBlock (EXTB.c)
 strip0 = grid_up(rows[0] + res_w + 0.2 + 0.34)
 
+# Leave two columns between the S1 trunk and the pair for the TC1 and TC2 trunks
+tail_trunks = {"TC1": snap(s1[0] + TRUNK_PITCH), "TC2": snap(s1[0] + 2 * TRUNK_PITCH)}
+pair_x = snap(3.0 + 2 * TRUNK_PITCH)
+
 # Place the input pair in rows ABAB, BABA, ABAB, BABA about a common centroid
 finger = snap(inputs[0] / inputs[2])
 per_chain = inputs[2] // (PAIR_ROWS * ROW_CHAINS)
-pair_x = 3.0
 pair_pitch = snap(per_chain * (inputs[1] + 2 * sg13.GATE_OFFSET - sg13.DIFFUSION_END) + sg13.DIFFUSION_END + PAIR_GAP)
 pair_rows, pair_strips = [], []
 y = snap(strip0 + TAP + 0.55)
@@ -135,12 +140,19 @@ for index in range(PAIR_ROWS):
         y = snap(pair_strips[-1] + TAP + 0.55)
 pair_right = max(chain.right for row in pair_rows for _, chain in row)
 
+# Place MTC2 and MTC1 beside the M2 and M1 chains that end the top two rows, with their gate bars in the rows'
+# gate channel. A cascode taller than a pair row moves the strip above the pair up.
+lower, upper = pair_rows[-2][0][1], pair_rows[-1][0][1]
+mtc2 = sg13.Chain(drawing, "nmos", tail_cascode[0], [tail_cascode[1]], snap(pair_right + PAIR_GAP),
+                  snap(max(lower.y, lower.top - tail_cascode[0])))
+mtc1 = sg13.Chain(drawing, "nmos", tail_cascode[0], [tail_cascode[1]], mtc2.x, snap(mtc2.top + GATE_GAP))
+
 # Keep the strip above the pair 0.3 um from its gates (pSD.j)
-strip_a = grid_up(pair_rows[-1][0][1].top + 0.55)
+strip_a = grid_up(max(upper.top, mtc1.top) + 0.55)
 
 # Place row A: tail switches, tails, bias
 y_a = snap(strip_a + TAP + 0.26 + 2 * PITCH + 0.8)
-tail_switches, tail_gates = switches("nmos", nswitch, 3.0, y_a, "below")
+tail_switches, tail_gates = switches("nmos", nswitch, pair_x, y_a, "below")
 tails = sg13.Chain(drawing, "nmos", tail[0], [tail[1]] * 2, tail_switches.right + GAP, y_a)
 bias = sg13.Chain(drawing, "nmos", tail[0], [tail[1]] + [sink[1]] * sink[2], tails.right + GAP, y_a)
 row_a_top = max(chain.top for chain in (tail_switches, tails, bias))
@@ -196,7 +208,7 @@ fold_switches, fold_gates = switches("nmos", nswitch, snap(middle(mn2.gates[0]) 
 
 # Draw the guard ring and the substrate strips across it
 trunks = ("VINP", "VINN", "D1", "D2", "FOLD", "PCAS", "NCAS", "NF1", "NF3")
-trunk_x = snap(max(pair_right, fold.right, ndio.right, mn4.right) + 1.2)
+trunk_x = snap(max(pair_right, mtc1.right, fold.right, ndio.right, mn4.right) + 1.2)
 gate_top = max(chain.top for chain in [fold_switches] + [chain for *_, chain, _ in mirrors]) + sg13.CONTACT_OFFSET
 width = max(bank_x + res_l + 0.61 + 0.34 + TAP, trunk_x + len(trunks) * TRUNK_PITCH + 1.0)
 height = max(well.top + 0.8 + TAP, fold_switches.top + sg13.GATE_EXTENSION + sg13.CONTACT_BAR + 0.4 + TAP,
@@ -212,6 +224,7 @@ ibias_bias = bias.bar(drawing, 0, len(bias.gates) - 1, "below", middle(bias.gate
 ibias_tails = tails.bar(drawing, 0, 1, "below", middle(tails.gates[0]))
 ncas_mn2 = mn2.bar(drawing, 0, 0, "below")
 ncas_mn4 = mn4.bar(drawing, 0, 0, "below")
+ncas_tails = [mtc2.bar(drawing, 0, 0, "above"), mtc1.bar(drawing, 0, 0, "below")]
 fold_gate = fold.bar(drawing, 0, len(fold.gates) - 1, "below", middle(fold.gates[1]))
 ncas_gate = ndio.bar(drawing, 0, len(ndio.gates) - 1, "below", middle(ndio.gates[-1]))
 pcas_gate = pdio.bar(drawing, 0, len(pdio.gates) - 1, "below", middle(pdio.gates[0]))
@@ -229,6 +242,17 @@ for index, row in enumerate(pair_rows):
             router.pin(drain if strip % 2 else source, channel, x, *chain.span())
         contact = chain.bar(drawing, 0, per_chain - 1, side, middle(chain.gates[gate]))
         router.pin(vin, gates, *contact, via=False)
+
+# Route the tail cascodes, with both gates on one NCAS track over row 3. TC1 and TC2 run over the substrate strips
+# above and below them, because the narrowest pair rows hold only their own four tracks.
+router.channel("strip_pair", pair_strips[-1] + TAP / 2, pair_strips[-1] + TAP / 2)
+router.channel("strip_a", strip_a + TAP / 2, strip_a + TAP / 2)
+for chain, drain, node, channel, strip in ((mtc2, "S2", "TC2", "R2", "strip_pair"),
+                                           (mtc1, "S1", "TC1", "R3", "strip_a")):
+    router.pin(drain, channel, chain.terminals[0], *chain.span())
+    router.pin(node, strip, chain.terminals[1], *chain.span())
+for contact in ncas_tails:
+    router.pin("NCAS", "R3", *contact, via=False)
 
 # Route the resistor ends up the left side
 router.pin("S1", "R0", *s1)
@@ -262,7 +286,7 @@ router.pin("VSS", "C0", tails.terminals[1], *tails.span())
 
 # Route C1: drains of row A, ends and gates of row B
 router.channel("C1", row_a_top + 0.4, y_b - 0.75)
-for net, x in zip(("S1", "T1", "S2", "T2", "S1"), tail_switches.terminals):
+for net, x in zip(("TC1", "T1", "TC2", "T2", "TC1"), tail_switches.terminals):
     router.pin(net, "C1", x, *tail_switches.span())
 router.pin("T1", "C1", tails.terminals[0], *tails.span())
 router.pin("T2", "C1", tails.terminals[2], *tails.span())
@@ -325,6 +349,8 @@ for net in ("SWP", "SWPN", "SWF", "SWFN"):
 # Join the channels
 for index, net in enumerate(trunks):
     router.trunk(net, snap(trunk_x + index * TRUNK_PITCH))
+for net, x in tail_trunks.items():
+    router.trunk(net, x)
 tracks = router.route()
 print(f"ota.py: routed {len(tracks)} tracks, {len(router.trunks)} trunks")
 

@@ -133,6 +133,13 @@ says = "ota.py: ota.devices.ncascode w 0.39 um is below 0.4 um"
 
 [[limit]]
 cell = "ota"
+paths = ["ota.devices.tail_cascode.w"]
+refused = 0.39
+drawn = 0.395
+says = "ota.py: ota.devices.tail_cascode w 0.39 um is below 0.395 um, the smallest width whose strip and via pad meet the Metal1 area (M1.d)"
+
+[[limit]]
+cell = "ota"
 paths = ["ota.devices.nswitch.w", "ota.devices.pswitch.w"]
 refused = 0.39
 drawn = 0.4

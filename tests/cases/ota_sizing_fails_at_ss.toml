@@ -1,8 +1,8 @@
 # Recorded OTA sizing that meets every OTA row at tt and misses Gm linearity at ss
 #
-# Only pmirror.w differs from blocks/modulator/sizing.toml (2.0 um to 0.15 um). The larger
+# Only pmirror.w differs from blocks/modulator/sizing.toml (4.0 um to 0.3 um). The larger
 # source-gate voltage of the PMOS mirror diodes pulls D1 and D2 down, and at 1.14 V the input
-# pair leaves saturation for inputs beyond about 120 mV.
+# pair leaves saturation for the largest inputs.
 
 [ota]
 ibias_na = 25
@@ -14,8 +14,9 @@ l = 10.0
 
 [ota.devices.input]
 type = "nmos"
-w = 2.0
-l = 4.0
+w = 128.0
+l = 10.0
+ng = 16
 
 [ota.devices.rdeg]
 type = "rhigh"
@@ -25,12 +26,12 @@ stack = 40
 
 [ota.devices.pmirror]
 type = "pmos"
-w = 0.15
+w = 0.3
 l = 10.0
 
 [ota.devices.pcascode]
 type = "pmos"
-w = 2.0
+w = 4.0
 l = 5.0
 
 [ota.devices.nmirror]
@@ -43,6 +44,21 @@ stack = 4
 type = "nmos"
 w = 8.0
 l = 5.0
+
+[ota.devices.tail_cascode]
+type = "nmos"
+w = 8.0
+l = 5.0
+
+[ota.devices.nswitch]
+type = "nmos"
+w = 0.5
+l = 0.13
+
+[ota.devices.pswitch]
+type = "pmos"
+w = 0.5
+l = 0.13
 
 [ota.devices.pcas_sink]
 type = "nmos"

@@ -47,6 +47,11 @@ type = "nmos"
 w = 8.0
 l = 5.0
 
+[ota.devices.tail_cascode]
+type = "nmos"
+w = 8.0
+l = 5.0
+
 [ota.devices.nswitch]
 type = "nmos"
 w = 0.5

@@ -8,10 +8,14 @@
 {{ mos("MT1", "T1", "IBIAS", "VSS", "VSS", d.tail) -}}
 {{ mos("MT2", "T2", "IBIAS", "VSS", "VSS", d.tail) -}}
 * tail rotation: straight while SWT is low, crossed while it is high
-{{ mos("MST1", "T1", "SWTN", "S1", "VSS", d.nswitch) -}}
-{{ mos("MST2", "T2", "SWTN", "S2", "VSS", d.nswitch) -}}
-{{ mos("MST3", "T1", "SWT", "S2", "VSS", d.nswitch) -}}
-{{ mos("MST4", "T2", "SWT", "S1", "VSS", d.nswitch) -}}
+{{ mos("MST1", "T1", "SWTN", "TC1", "VSS", d.nswitch) -}}
+{{ mos("MST2", "T2", "SWTN", "TC2", "VSS", d.nswitch) -}}
+{{ mos("MST3", "T1", "SWT", "TC2", "VSS", d.nswitch) -}}
+{{ mos("MST4", "T2", "SWT", "TC1", "VSS", d.nswitch) -}}
+* tail cascodes: the switched tail drains see two nearly equal nodes, not S1 and S2, so the
+* exchange moves no charge across RDEG
+{{ mos("MTC1", "S1", "NCAS", "TC1", "VSS", d.tail_cascode) -}}
+{{ mos("MTC2", "S2", "NCAS", "TC2", "VSS", d.tail_cascode) -}}
 * input pair and degeneration
 {{ mos("M1", "D1", "VINP", "S1", "VSS", d.input) -}}
 {{ mos("M2", "D2", "VINN", "S2", "VSS", d.input) -}}
