@@ -9,7 +9,7 @@ from . import spec as spec_file
 
 TOP_KEYS = {"spec", "cells", "sizing", "conditions", "parameter", "bench", "search", "target"}
 PARAMETER_KEYS = {"path", "min", "max", "log", "step"}
-BENCH_KEYS = {"name", "template", "stage", "cells", "figures", "samples"}
+BENCH_KEYS = {"name", "template", "stage", "cells", "figures", "samples", "must_be_zero"}
 SEARCH_KEYS = {"row", "scale"}
 TARGET_KEYS = {"name", "figure", "min", "max", "scale", "about", "samples", "statistic", "at"}
 
@@ -34,6 +34,7 @@ class Bench:
     stage: int
     cells: tuple
     figures: tuple
+    must_be_zero: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -176,7 +177,12 @@ def load(folder, root="."):
         bench_cells = table.get("cells", cells)
         if unknown := [cell for cell in bench_cells if cell not in cells]:
             raise BlockError(f"{label} ({name}): cells {unknown} are not the block's")
-        benches[name] = Bench(name, template, stage, tuple(bench_cells), tuple(figures))
+        zero = table.get("must_be_zero", [])
+        if not isinstance(zero, list) or not all(isinstance(one, str) for one in zero):
+            raise BlockError(f"{label} ({name}): 'must_be_zero' must list figure names")
+        if unknown := [one for one in zero if one not in figures]:
+            raise BlockError(f"{label} ({name}): must_be_zero names {unknown}, which are not among its figures")
+        benches[name] = Bench(name, template, stage, tuple(bench_cells), tuple(figures), tuple(zero))
 
     search = []
     for number, table in enumerate(tables.get("search", []), 1):

@@ -47,13 +47,18 @@ def deck(block, tables, corner_name, bench_name, point, seed, where="sizing"):
                              conditions=block.conditions)
 
 
-def _run_one(text, folder, wanted, kit):
+def run_bench(bench, text, folder, kit=pdk.KIT):
+    """Run one deck of a bench; a failed run, or a must_be_zero figure that is not zero, is a Run with its reason."""
     try:
-        return score.Run(ngspice.run(text, folder, wanted, kit))
-    except ngspice.RunError as error:
+        values = ngspice.run(text, folder, bench.figures, kit)
+    except (ngspice.RunError, pdk.PdkError) as error:
         return score.Run(error=str(error))
-    except pdk.PdkError as error:
-        return score.Run(error=str(error))
+
+    # Keep no figures from such a run, so that none of them is scored as a value
+    for name in bench.must_be_zero:
+        if wrong := [value for value in values[name] if value != 0]:
+            return score.Run(error=f"{name} = {wrong[0]:g}, not 0 (log: {Path(folder) / 'run.log'})")
+    return score.Run(values)
 
 
 def run(block, tables, folder, jobs=1, stages=None, echo=print, where="sizing"):
@@ -72,8 +77,8 @@ def run(block, tables, folder, jobs=1, stages=None, echo=print, where="sizing"):
     with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {}
         for key in keys:
-            wanted = block.benches[key[1]].figures
-            futures[pool.submit(_run_one, decks[key], folder / _folder_name(*key), wanted, block.spec.kit)] = key
+            bench = block.benches[key[1]]
+            futures[pool.submit(run_bench, bench, decks[key], folder / _folder_name(*key), block.spec.kit)] = key
         for done in concurrent.futures.as_completed(futures):
             key = futures[done]
             runs[key] = done.result()

@@ -1,11 +1,12 @@
 """kokif command line"""
 
+import dataclasses
 import json
 from pathlib import Path
 
 import pytest
 
-from kokif import cli, render
+from kokif import block, cli, render
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -40,8 +41,8 @@ def test_evaluate_prints_every_row_and_writes_json(capsys, tmp_path):
     print(printed, captured.err)
     # the transient stage is left out, so its rows are missed as not run and the block is not feasible
     assert status == 3
-    assert "binding row ota_input_offset is not scored, because blocks/modulator/block.toml describes no bench ota_offset" in captured.err
-    for name in ("ota_gm_linearity", "ota_supply_current", "spike_rate_error", "ota_zero_current"):
+    assert "is not scored" not in captured.err
+    for name in ("ota_gm_linearity", "ota_supply_current", "ota_input_offset", "spike_rate_error", "ota_zero_current"):
         assert name in printed
     rows = {row["name"]: row for row in json.loads(report.read_text())["rows"]}
     assert rows["ota_gm_linearity"]["met"] and rows["comparator_resolve_time"]["met"]
@@ -104,6 +105,9 @@ def test_evaluate_without_tools_keeps_the_last_run(capsys, tmp_path, monkeypatch
 
 # A binding row without a bench fails the command
 def test_unscored_binding_row_fails_evaluate(capsys, tmp_path, monkeypatch):
+    modulator = block.load(ROOT / "blocks" / "modulator", ROOT)
+    benches = {name: bench for name, bench in modulator.benches.items() if name != "ota_offset"}
+    monkeypatch.setattr(cli.block_file, "load", lambda folder: dataclasses.replace(modulator, benches=benches))
     monkeypatch.setattr(cli.evaluate, "evaluate", lambda *args, **kwargs: ({}, []))
     assert cli.main(["evaluate", "modulator", "--folder", str(tmp_path)]) == 3
     error = capsys.readouterr().err

@@ -16,10 +16,12 @@ MODULATOR = block.load(ROOT / "blocks" / "modulator", ROOT)
 WIDTH = "ota.devices.input.w"
 
 # Figures that meet every row, and offsets that meet both offset rows and their targets
-PASSING = {"ota_dc.gm_dev_pct": 3.0, "ota_dc.supply_na": 160.0, "ota_dc.zero_current_pa": 30.0,
+PASSING = {"ota_dc.gm_dev_pct": 3.0, "ota_dc.supply_na": 160.0, "ota_dc.zero_current_pa": 20.0,
            "comparator.resolve_ns": 0.5, "comparator_fast.resolve_ns": 1.5, "spike_rate.error_pct": -1.0,
            "spike_rate.threshold_shift_mv": 0.1, "spike_rate.reset_residual_mv": 0.05, "power.total_ua": 5.0}
 OFFSETS = [0.5 * (float(line) - 1.29) for line in (CASES / "offsets_40.txt").read_text().splitlines() if not line.startswith("#")]
+# OTA offsets a tenth of those, so that mean -+ 3 sigma stays within 1 mV
+SAMPLED = {"offset": OFFSETS, "ota_offset": [0.1 * value for value in OFFSETS]}
 
 
 @pytest.fixture(autouse=True)
@@ -37,7 +39,7 @@ def runs_for(figures):
         for corner in score.corners_of(bound, MODULATOR.spec):
             for point in score.points_of(bound):
                 for seed in seeds:
-                    value = OFFSETS[seed - 1] if seed else figures.get(bound.figure, {}).get(corner, PASSING[bound.figure])
+                    value = SAMPLED[bound.bench][seed - 1] if seed else figures.get(bound.figure, {}).get(corner, PASSING[bound.figure])
                     runs.setdefault((corner, bound.bench, point, seed), score.Run()).values[bound.value_name] = [value]
     return runs
 
@@ -98,8 +100,9 @@ def test_unmet_row_gives_the_best_value_of_the_study(tmp_path):
     print(json.dumps(data["unmet"], indent=1))
     assert data["best"]["trial"] == 0 and not data["best"]["feasible"]
     assert row_of(data, "modulator_current")["worst"] == 12.5
-    assert [row["name"] for row in data["unmet"]] == ["modulator_current"]
-    best = data["unmet"][0]
+    # No trial reached stage 3, so the OTA offset row is unmet as well, with no value
+    assert [row["name"] for row in data["unmet"]] == ["ota_input_offset", "modulator_current"]
+    best = data["unmet"][1]
     assert (best["best"], best["corner"], best["trial"]) == (11.0, "ff", 1)
     text = (tmp_path / "report.md").read_text()
     assert "| modulator_current | 11 | ff | - | 0.083 | 1 |" in text
@@ -116,12 +119,15 @@ def test_skipped_bench_is_named_with_its_reason(tmp_path):
     print(json.dumps(data["benches"], indent=1))
     assert data["benches"]["spike_rate"] == {"ran": 1, "skipped": 1, "reasons": {reason: 1}}
     assert data["benches"]["ota_dc"]["ran"] == 2
+    later = "stage 3 skipped: ota_gm_linearity missed at ss"
     skipped = study.trials[0].user_attrs["skipped"]
-    assert set(skipped) == {"offset", "comparator_fast", "spike_rate", "power"} and set(skipped.values()) == {reason}
+    assert set(skipped) == {"offset", "comparator_fast", "spike_rate", "power", "ota_offset"}
+    assert set(skipped.values()) == {reason, later}
     text = (tmp_path / "report.md").read_text()
-    assert f"- {reason} (4)" in text
+    assert f"- {reason} (4)" in text and f"- {later} (1)" in text
     assert "| spike_rate | 1 | 1 | ran |" in text
-    assert data["simulations"] == 6 + len(runs_for({}))
+    first_stage = [key for key in runs_for({}) if MODULATOR.benches[key[1]].stage == 1]
+    assert data["simulations"] == len(first_stage) + len(runs_for({}))
     assert data["ngspice_seconds"] == pytest.approx(0.5 * data["simulations"])
 
 
@@ -202,9 +208,9 @@ def test_size_command_writes_report_and_generated_sizing(tmp_path, monkeypatch, 
     printed = captured.out
     print(printed, captured.err)
 
-    # The row without a bench fails the command, which still writes its report and sizing
-    assert status == 3
-    assert "binding row ota_input_offset is not scored" in captured.err
+    # Every binding row is scored, so the command passes and writes its report and sizing
+    assert status == 0
+    assert "is not scored" not in captured.err
     assert printed.count("kokif size: ") == 4 and "3/3 trials, 3 feasible" in printed
     folder = tmp_path / "modulator"
     data = json.loads((folder / "report.json").read_text())

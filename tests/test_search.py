@@ -251,10 +251,11 @@ def test_short_search_of_the_modulator(tmp_path):
         assert trial.user_attrs["simulations"] == 6
         names = {row["name"] for row in trial.user_attrs["bounds"]}
         assert {bound.name for bound in modulator.bounds()} <= names
-        stage_two = [name for name, bench in modulator.benches.items() if bench.stage == 2]
+        later = {name: bench.stage for name, bench in modulator.benches.items() if bench.stage >= 2}
         skipped = trial.user_attrs["skipped"]
-        assert all(name in skipped or name in trial.user_attrs["ran"] for name in stage_two)
-        assert all(reason.startswith("stage 2 skipped: ") and "missed at" in reason for reason in skipped.values())
+        assert all(name in skipped or name in trial.user_attrs["ran"] for name in later)
+        assert all(reason.startswith(f"stage {later[name]} skipped: ") and "missed at" in reason
+                   for name, reason in skipped.items())
 
     data = report.write(summary.study, tmp_path, modulator, tmp_path / search.JOURNAL)
     text = (tmp_path / "report.md").read_text()

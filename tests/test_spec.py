@@ -22,10 +22,9 @@ def test_modulator_limits_read():
 
 def test_modulator_block_read():
     found = block.load(ROOT / "blocks" / "modulator", ROOT)
-    unscored = [row.name for row in found.unscored()]
-    assert unscored == ["ota_input_offset"]
-    assert [bound.name for bound in found.search] == [row.name for row in found.spec.binding() if row.name not in unscored]
-    assert found.targets[0].max == 95
+    assert not found.unscored()
+    assert [bound.name for bound in found.search] == [row.name for row in found.spec.binding()]
+    assert found.targets[0].max == 25
 
 
 @pytest.mark.parametrize("name, words", [
