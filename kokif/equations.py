@@ -341,11 +341,17 @@ def rhigh_chain(corner, width_um, length_um, count=1, kit=pdk.KIT):
 COMMON_MODE_V = 0.6
 DRAIN_V = 0.8
 STEP_V = 1e-3
+# Single nmos devices of the half circuit, and the devices that bias the cascode gate
+SINGLE_ROLES = ("input", "tail", "tail_cascode", "nswitch")
+BIAS_ROLES = (("pcas_sink", "nmos"), ("pcas_diode", "pmos"), ("ncas_diode", "nmos"))
 
 
 @dataclass(frozen=True)
 class PairFit:
-    """One half of the pair at zero input: tail current, source voltage and small-signal conductances."""
+    """One half of the pair at zero input: tail current, source voltage and small-signal conductances.
+
+    tail_gds is the conductance of the tail with its switch and cascode, seen from the pair's source.
+    """
     current: float
     source: float
     gm: float
@@ -365,15 +371,21 @@ class PairFit:
 class PairSizing:
     input: sizing_file.Device
     tail: sizing_file.Device
+    tail_cascode: sizing_file.Device
+    nswitch: sizing_file.Device
     rdeg: sizing_file.Device
+    pcas_sink: sizing_file.Device
+    pcas_diode: sizing_file.Device
+    ncas_diode: sizing_file.Device
     current: float
 
 
 def pair_sizing(path):
-    """Input device, tail, degeneration chain and bias current of the OTA in a sizing file."""
+    """Pair, tail path, degeneration chain, cascode bias and bias current of the OTA in a sizing file."""
     tables = sizing_file.read(path)
     found = sizing_file.devices(tables, "ota", str(path))
-    for role, kind in (("input", "nmos"), ("tail", "nmos"), ("rdeg", "rhigh")):
+    wanted = [(role, "nmos") for role in SINGLE_ROLES] + [("rdeg", "rhigh"), *BIAS_ROLES]
+    for role, kind in wanted:
         if role not in found or found[role].type != kind:
             raise EquationError(f"{path}: ota.devices.{role} must be an {kind}")
     if found["rdeg"].ng != 1:
@@ -381,61 +393,96 @@ def pair_sizing(path):
     bias = tables["ota"].get("ibias_na")
     if isinstance(bias, bool) or not isinstance(bias, (int, float)) or not bias > 0:
         raise EquationError(f"{path}: ota.ibias_na must be a positive number, not {bias!r}")
-    return PairSizing(found["input"], found["tail"], found["rdeg"], bias * 1e-9)
+    return PairSizing(**{role: found[role] for role, _ in wanted}, current=bias * 1e-9)
 
 
-def _mos(name, drain, gate, source, device):
-    return (f"X{name} {drain} {gate} {source} 0 sg13_lv_nmos "
-            f"w={device.w:g}u l={device.l:g}u ng={device.ng}")
+def _mos(name, drain, gate, source, device, body="0"):
+    """One device line, or a series chain for a stacked device."""
+    nodes = [drain, *(f"{name.lower()}_{index}" for index in range(1, device.stack)), source]
+    lines = []
+    for index in range(device.stack):
+        label = f"X{name}_{index + 1}" if device.stack > 1 else f"X{name}"
+        lines.append(f"{label} {nodes[index]} {gate} {nodes[index + 1]} {body} sg13_lv_{device.type} "
+                     f"w={device.w:g}u l={device.l:g}u ng={device.ng}")
+    return "\n".join(lines)
 
 
-def pair_fit(corner, folder, sized, common_mode=COMMON_MODE_V, drain=DRAIN_V, kit=pdk.KIT):
-    """DC fit of the kit model at the operating point of one half of the OTA's pair at zero input."""
-    for device in (sized.input, sized.tail):
+def _check_devices(sized):
+    for role in SINGLE_ROLES:
+        device = getattr(sized, role)
         if device.type != "nmos" or device.stack != 1:
-            raise EquationError(f"pair fit needs a single nmos as {device.role}, "
-                                f"not {device.type} with stack {device.stack}")
-    current = _positive(sized.current, "bias current")
-    common_mode = _real(common_mode, "common-mode voltage")
-    drain = _real(drain, "drain voltage")
+            raise EquationError(f"pair fit needs a single nmos as {role}, not {device.type} with stack {device.stack}")
+    for role, kind in BIAS_ROLES:
+        device = getattr(sized, role)
+        if device.type != kind:
+            raise EquationError(f"pair fit needs an {kind} as {role}, not {device.type}")
 
-    # Build the half circuit and a copy with every terminal held
-    # The copy is held at the half circuit's own source and bias voltages, so that each step below moves
-    # one terminal only
-    deck = "\n".join([
+
+# Tighten the tolerances, because a 1 mV step moves the current by only about 3 %
+# and the default reltol leaves an error near 1e-5 of it in every point
+FIT_OPTIONS = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9"
+
+
+def _operating_deck(corner, sized, current, common_mode, drain, kit):
+    return "\n".join([
         "* Operating point of the OTA pair",
         pdk.header(corner, kit),
         f"VDD vdd 0 {corner.vdd:g}",
         f"IBIAS vdd bias {current:.6e}",
         _mos("MB", "bias", "bias", "0", sized.tail),
-        _mos("MT", "source", "bias", "0", sized.tail),
+        "* cascode bias",
+        _mos("MBP", "pcas", "bias", "0", sized.pcas_sink),
+        _mos("MPC", "pcas", "pcas", "vdd", sized.pcas_diode, "vdd"),
+        _mos("MPN", "ncas", "pcas", "vdd", sized.pcas_diode, "vdd"),
+        _mos("MNC", "ncas", "ncas", "0", sized.ncas_diode),
+        "* tail, closed rotation switch, cascode and one input device",
+        _mos("MT", "tail", "bias", "0", sized.tail),
+        _mos("MS", "tail", "vdd", "switched", sized.nswitch),
+        _mos("MC", "source", "ncas", "switched", sized.tail_cascode),
         f"VG gate 0 {common_mode:g}",
         f"VD drain 0 {drain:g}",
         _mos("M", "drain", "gate", "source", sized.input),
-        "VBH bias_held 0 0",
-        "VSH source_set 0 0",
+        FIT_OPTIONS,
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+        "op",
+        "let source_voltage = v(source)",
+        "let bias_voltage = v(bias)",
+        "let cascode_voltage = v(ncas)",
+        "let tail_voltage = v(tail)",
+        "let drain_current = -i(vd)",
+        "print source_voltage",
+        "print bias_voltage",
+        "print cascode_voltage",
+        "print tail_voltage",
+        "print drain_current",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def _step_deck(corner, sized, point, common_mode, drain, kit):
+    return "\n".join([
+        "* Small-signal steps of the OTA pair",
+        pdk.header(corner, kit),
+        f"VDD vdd 0 {corner.vdd:g}",
+        f"VBH bias_held 0 {point['bias_voltage']:.12g}",
+        f"VCH ncas_held 0 {point['cascode_voltage']:.12g}",
+        f"VSH source_set 0 {point['source_voltage']:.12g}",
         "VSTEP source_held source_set 0",
         f"VGH gate_held 0 {common_mode:g}",
         f"VDH drain_held 0 {drain:g}",
         _mos("MH", "drain_held", "gate_held", "source_held", sized.input),
-        "VTA source_held tail_held 0",
+        "VTA source_held cascode_held 0",
+        _mos("MCH", "cascode_held", "ncas_held", "switched_held", sized.tail_cascode),
+        _mos("MSH", "tail_held", "vdd", "switched_held", sized.nswitch),
         _mos("MTH", "tail_held", "bias_held", "0", sized.tail),
-        "* Tighten the tolerances, because a 1 mV step moves the current by only about 3 %",
-        "* and the default reltol leaves an error near 1e-5 of it in every point",
-        ".options reltol=1e-6 abstol=1e-15 vntol=1e-9",
+        FIT_OPTIONS,
         ".control",
         "set num_threads=1",
         "set numdgt=12",
-        "",
-        "* solve the operating point",
-        "op",
-        "let source_voltage = v(source)",
-        "let bias_voltage = v(bias)",
-        "let drain_current = -i(vd)",
-        "print source_voltage",
-        "print drain_current",
-        "alter VSH dc = source_voltage",
-        "alter VBH dc = bias_voltage",
         "",
         "* step the gate",
         f"dc VGH {common_mode - STEP_V:.6f} {common_mode + STEP_V:.6f} {STEP_V:g}",
@@ -444,7 +491,7 @@ def pair_fit(corner, folder, sized, common_mode=COMMON_MODE_V, drain=DRAIN_V, ki
         "print gate_gm",
         "print held_current",
         "",
-        "* step the source and the tail drain together",
+        "* step the source and the cascode drain together",
         f"dc VSTEP {-STEP_V:g} {STEP_V:g} {STEP_V:g}",
         f"let source_gms = (i(vdh)[2] - i(vdh)[0]) / {2 * STEP_V:g}",
         f"let tail_gds = (i(vta)[2] - i(vta)[0]) / {2 * STEP_V:g}",
@@ -454,29 +501,58 @@ def pair_fit(corner, folder, sized, common_mode=COMMON_MODE_V, drain=DRAIN_V, ki
         ".end",
         "",
     ])
-    print(f"pair fit {corner.name}: input w={sized.input.w:g}u l={sized.input.l:g}u, "
-          f"tail w={sized.tail.w:g}u l={sized.tail.l:g}u, IBIAS={current * 1e9:g} nA, in {folder}")
-    names = ["source_voltage", "drain_current", "held_current", "gate_gm", "source_gms", "tail_gds"]
-    figures = ngspice.run(deck, folder, names, kit)
+
+
+def _single(figures, where):
     if any(len(values) != 1 for values in figures.values()):
-        raise EquationError(f"pair fit {corner.name}: expected one value of each figure, got {figures}")
-    value = {name: values[0] for name, values in figures.items()}
+        raise EquationError(f"{where}: expected one value of each figure, got {figures}")
+    return {name: values[0] for name, values in figures.items()}
+
+
+def pair_fit(corner, folder, sized, common_mode=COMMON_MODE_V, drain=DRAIN_V, kit=pdk.KIT):
+    """DC fit of the kit model at the operating point of one half of the OTA's pair at zero input."""
+    _check_devices(sized)
+    current = _positive(sized.current, "bias current")
+    common_mode = _real(common_mode, "common-mode voltage")
+    drain = _real(drain, "drain voltage")
+    folder = Path(folder)
+    where = f"pair fit {corner.name}"
+    print(f"{where}: input w={sized.input.w:g}u l={sized.input.l:g}u ng={sized.input.ng}, "
+          f"tail w={sized.tail.w:g}u l={sized.tail.l:g}u, "
+          f"cascode w={sized.tail_cascode.w:g}u l={sized.tail_cascode.l:g}u, IBIAS={current * 1e9:g} nA, in {folder}")
+
+    # Solve the half circuit with its tail path and cascode bias
+    names = ["source_voltage", "bias_voltage", "cascode_voltage", "tail_voltage", "drain_current"]
+    point = _single(ngspice.run(_operating_deck(corner, sized, current, common_mode, drain, kit),
+                                folder / "operating_point", names, kit), where)
+    if not point["drain_current"] > 0:
+        raise EquationError(f"{where}: drain_current is {point['drain_current']:g}, not positive")
+    if not 0 < point["source_voltage"] < common_mode:
+        raise EquationError(f"{where}: source at {point['source_voltage']:g} V lies outside 0..{common_mode:g} V")
+    if not 0 < point["tail_voltage"] < point["source_voltage"]:
+        raise EquationError(f"{where}: tail drain at {point['tail_voltage']:g} V lies outside "
+                            f"0..{point['source_voltage']:g} V")
+    print(f"{where}: VS={point['source_voltage']:.4f} V, tail drain {point['tail_voltage']:.4f} V, "
+          f"bias {point['bias_voltage']:.4f} V, NCAS {point['cascode_voltage']:.4f} V")
+
+    # Step a copy held at that point in a second run
+    # Run the copy apart from the half circuit, because a copy that starts with its source at 0 V
+    # carries about 10^4 times I0 and stops the op at ss and ff under the tight tolerances
+    names = ["held_current", "gate_gm", "source_gms", "tail_gds"]
+    value = _single(ngspice.run(_step_deck(corner, sized, point, common_mode, drain, kit),
+                                folder / "steps", names, kit), where)
 
     # Check the fit
-    for name in ("drain_current", "gate_gm", "source_gms", "tail_gds"):
+    for name in ("gate_gm", "source_gms", "tail_gds"):
         if value[name] <= 0:
-            raise EquationError(f"pair fit {corner.name}: {name} is {value[name]:g}, not positive")
-    if not math.isclose(value["held_current"], value["drain_current"], rel_tol=1e-3):
-        raise EquationError(f"pair fit {corner.name}: the held copy carries {value['held_current']:g} A, "
-                            f"not the {value['drain_current']:g} A of the half circuit")
-    if not 0 < value["source_voltage"] < common_mode:
-        raise EquationError(f"pair fit {corner.name}: source at {value['source_voltage']:g} V lies outside "
-                            f"0..{common_mode:g} V")
-    fit = PairFit(value["drain_current"], value["source_voltage"], value["gate_gm"], value["source_gms"],
+            raise EquationError(f"{where}: {name} is {value[name]:g}, not positive")
+    if not math.isclose(value["held_current"], point["drain_current"], rel_tol=1e-3):
+        raise EquationError(f"{where}: the held copy carries {value['held_current']:g} A, "
+                            f"not the {point['drain_current']:g} A of the half circuit")
+    fit = PairFit(point["drain_current"], point["source_voltage"], value["gate_gm"], value["source_gms"],
                   value["tail_gds"])
-    print(f"pair fit {corner.name}: I0={fit.current * 1e9:.3f} nA, VS={fit.source:.4f} V, "
-          f"gm={fit.gm * 1e9:.2f} nS, gms={fit.gms * 1e9:.2f} nS, gds_t={fit.tail_gds * 1e9:.3f} nS, "
-          f"n={fit.n:.4f}, ID/gms={fit.thermal * 1e3:.3f} mV")
+    print(f"{where}: I0={fit.current * 1e9:.3f} nA, gm={fit.gm * 1e9:.2f} nS, gms={fit.gms * 1e9:.2f} nS, "
+          f"gds_t={fit.tail_gds * 1e12:.3f} pS, n={fit.n:.4f}, ID/gms={fit.thermal * 1e3:.3f} mV")
     return fit
 
 
@@ -485,8 +561,8 @@ def fitted_pair(fit, rdeg, temperature):
     if _real(rdeg, "RDEG") < 0:
         raise EquationError(f"RDEG must not be negative, not {rdeg:g}")
 
-    # Take I0 from the fit because each tail sits at the source voltage while MB sits at its own gate
-    # voltage, so the tails carry more than IBIAS
+    # Take I0 from the fit, because each tail sits at its cascode's source and not at the gate voltage of
+    # MB, so the tails do not carry IBIAS exactly
     current = fit.current
 
     # Take n as gms/gm and kT/q as ID/gms, because the input device is not in deep weak inversion and
@@ -494,8 +570,8 @@ def fitted_pair(fit, rdeg, temperature):
     n = fit.n
     thermal = fit.thermal
 
-    # Shunt RDEG with 2/gds_t, because in the differential half circuit each tail's output conductance
-    # sits across RDEG/2
+    # Shunt RDEG with 2/gds_t, because in the differential half circuit the output conductance of each
+    # cascoded tail sits across RDEG/2
     shunted = rdeg * 2 / (2 + rdeg * fit.tail_gds)
 
     return Pair(current, shunted, n, temperature, thermal)

@@ -183,10 +183,11 @@ def test_negative_current_fails_before_simulation(tmp_path):
     assert not (tmp_path / "run").exists()
 
 
-def test_stacked_tail_fails_before_simulation(tmp_path):
+@pytest.mark.parametrize("role", ["tail", "tail_cascode", "nswitch"])
+def test_stacked_tail_fails_before_simulation(role, tmp_path):
     sized = equations.pair_sizing(SIZING)
-    sized = dataclasses.replace(sized, tail=dataclasses.replace(sized.tail, stack=2))
-    with pytest.raises(EquationError, match=r"single nmos as tail") as caught:
+    sized = dataclasses.replace(sized, **{role: dataclasses.replace(getattr(sized, role), stack=2)})
+    with pytest.raises(EquationError, match=rf"single nmos as {role},") as caught:
         equations.pair_fit(TYPICAL, tmp_path / "run", sized)
     print(f"refused: {caught.value}")
     assert not (tmp_path / "run").exists()
