@@ -12,7 +12,7 @@ TEMPLATES := $(wildcard blocks/modulator/templates/*.j2)
 CELLS := ota comparator srlatch dff tgate cmem rotator modulator
 DRAWN := ota comparator srlatch dff tgate cmem rotator modulator
 
-.PHONY: all venvs netlists cells layout extract test test-layout test-benches signoff check size clean
+.PHONY: all venvs netlists cells layout extract test test-layout test-benches test-slow signoff check size clean
 
 all: netlists layout extract
 
@@ -57,7 +57,11 @@ test-layout: $(PYTEST) netlists
 	$(PYTEST) -v -p no:cacheprovider tests/test_layout.py
 
 test-benches: $(PYTEST) netlists
-	$(PYTEST) -v -p no:cacheprovider tests --ignore=tests/test_layout.py
+	$(PYTEST) -v -p no:cacheprovider -m "not slow" tests --ignore=tests/test_layout.py
+
+# The tests of more than ten minutes, listed in signoff/pending because CI does not run them
+test-slow: $(PYTEST) netlists
+	$(PYTEST) -v -s -p no:cacheprovider -m slow tests
 
 signoff: all
 	signoff run signoff/modulator.toml

@@ -28,19 +28,19 @@ VCLK clk 0 0
 VRSTN rstn 0 {vdd}
 XDUT vdda vddd 0 vinp vinn vswitch vth ibias clk rstn spike vmem modulator
 
-* The rotation state: bits b2, b3 and b4 drive SWP, SWT and SWF from flip-flops 2, 3 and 6 of
+* The rotation state: bits b2, b3 and b4 drive SWP, SWT and SWF from flip-flops 6, 3 and 5 of
 * the divider. Each flip-flop's state is given to its master node MA and slave node SA; the initial
 * operating point of a transient holds them there and solves the rest. With its clock low a
 * flip-flop's master holds Q and its slave follows, so MA = Q; with its clock high the master follows
-* D = QN, so MA = QN. SA is QN in both cases. Flip-flops 0, 1, 4 and 5 hold 0, so flip-flop 2's
-* clock (C1) and flip-flop 6's (C5) are low, flip-flop 3 is clocked by SWP and flip-flop 4 by SWT.
+* D = QN, so MA = QN. SA is QN in both cases. Each flip-flop is clocked by the Q of the one before,
+* and flip-flops 0, 1, 2 and 4 hold 0.
 .param b2=0 b3=0 b4=0
 .ic v(xdut.xrot.xdiv0.ma)=0 v(xdut.xrot.xdiv0.sa)={vdd} v(xdut.xrot.xdiv1.ma)=0 v(xdut.xrot.xdiv1.sa)={vdd}
-.ic v(xdut.xrot.xdiv2.ma)={vdd * b2} v(xdut.xrot.xdiv2.sa)={vdd * (1 - b2)}
-.ic v(xdut.xrot.xdiv3.ma)={vdd * (b2 ? 1 - b3 : b3)} v(xdut.xrot.xdiv3.sa)={vdd * (1 - b3)}
+.ic v(xdut.xrot.xdiv2.ma)=0 v(xdut.xrot.xdiv2.sa)={vdd}
+.ic v(xdut.xrot.xdiv3.ma)={vdd * b3} v(xdut.xrot.xdiv3.sa)={vdd * (1 - b3)}
 .ic v(xdut.xrot.xdiv4.ma)={vdd * b3} v(xdut.xrot.xdiv4.sa)={vdd}
-.ic v(xdut.xrot.xdiv5.ma)=0 v(xdut.xrot.xdiv5.sa)={vdd}
-.ic v(xdut.xrot.xdiv6.ma)={vdd * b4} v(xdut.xrot.xdiv6.sa)={vdd * (1 - b4)}
+.ic v(xdut.xrot.xdiv5.ma)={vdd * b4} v(xdut.xrot.xdiv5.sa)={vdd * (1 - b4)}
+.ic v(xdut.xrot.xdiv6.ma)={vdd * (b4 ? 1 - b2 : b2)} v(xdut.xrot.xdiv6.sa)={vdd * (1 - b2)}
 * the spike flip-flop holds 0, as it does between firings
 .ic v(xdut.xff.ma)=0 v(xdut.xff.sa)={vdd}
 

@@ -28,6 +28,12 @@ names another commit.
    * - test
      - ``.venv/bin/pytest -s -m sim`` on the test file that the cell names
      - schematic
+   * - offset before
+     - ``signoff sim signoff/modulator.toml ota_offset --schematic --samples 40`` on commit 017ee8e, with the bench reduced to one state
+     - schematic
+   * - clocked
+     - ``signoff sim signoff/modulator-study.toml ota_offset_clocked --schematic --samples 0`` at commit 99a8761 with the tail cascodes added; the figure without them came from an earlier form of the bench that clocked the whole modulator with its membrane node held
+     - schematic
 
 .. list-table::
    :header-rows: 1
@@ -55,11 +61,12 @@ names another commit.
        aim is 40 pA.
      - ``zero_current_pa`` from ``benches/ota_dc.sp`` at VRST (0.600 V) and
        VTH (0.665 V), with the cascoded mirrors now in ``cells/ota.spice``.
-       Run DC gave 5.10 / -1.91 pA at tt, -10.5 / -16.3 pA at ss and
-       16.0 / 1.51 pA at ff (signed, at VRST / VTH). On the extracted
-       modulator the stretch row ``zero_input_current`` and its ``[[goal]]``
-       at 95 pA hold it, with 16.6 pA worst at ss in the sign-off run, where
-       ``spike_rate`` at 30 mV at ss gave -0.61 %.
+       Since finding 17 the budget is 25 pA, the share of the offset row
+       left to the systematic current. On the extracted modulator with the
+       rotation and the tail cascodes, sign-off's ``ota_dc`` runs at commit
+       654d870 gave 6.16 / 0.75 pA at tt, -12.8 / -18.5 pA at ss and
+       20.2 / 10.5 pA at ff (signed, at VRST / VTH), held by the stretch row
+       ``zero_input_current`` and its ``[[goal]]`` at 25 pA.
    * - 2
      - Comparator kickback moves the threshold
      - The StrongARM input device takes 7 to 20 fC from VMEM (about 5 pF) at
@@ -236,22 +243,23 @@ names another commit.
        modulator, with 0.38 mV worst (tt, 150 mV) in the sign-off run.
    * - 13
      - OTA mismatch swamps the signal at 30 mV
-     - Found by a later reading of the plan and confirmed on the schematic.
-       Mismatch of the OTA's tails and mirrors leaves a zero-input output
-       current whose sigma over 40 samples at tt is 1.33 nA at VRST and at
-       VTH, against 3.7 nA of signal at 30 mV. With a Gm0 of 123 nS that is
-       10.9 mV at the input, and mean plus and minus 3 sigma reaches about
-       33 mV against the 1 mV of the specification's ``ota_input_offset``
-       row.
+     - Found by a later reading of the plan and confirmed on the schematic,
+       and raised again as case 1 of the second review's cases. Mismatch of
+       the OTA's tails and mirrors left a zero-input output current whose
+       sigma over 40 samples at tt was 1.33 nA at VRST and at VTH, against
+       3.7 nA of signal at 30 mV. With a Gm0 of 123 nS that is 10.9 mV at the
+       input, and mean plus and minus 3 sigma reached about 33 mV against the
+       1 mV of the specification's ``ota_input_offset`` row. Every row still
+       passed, because no figure of the OTA was simulated with mismatch.
      - high
      - Dynamic element matching of the tails, the PMOS mirrors and the NMOS
-       fold, with the input pair sized by area for its share. The rate
-       budget counts the OTA offset as one term equal to the row.
-     - The figures are from ``signoff sim signoff/modulator.toml ota_dc
-       --schematic --samples 40 --corner tt`` at commit 576fb26, on the OTA
-       without rotation. The row ``ota_input_offset`` at tt, ss and ff over
-       40 samples comes in step 6 and stays in ``signoff/pending`` until
-       then.
+       fold, clocked by a divider in the block, with the input pair sized by
+       area (128 um by 10 um) for its share. The rate budget counts the OTA
+       offset as one term equal to the row.
+     - ``benches/ota_offset.sp`` over 40 samples at tt, ss and ff in every
+       sign-off run (row ``ota_input_offset``). Run "offset before" gave a
+       sigma of 10.9, 10.3 and 10.7 mV at tt, ss and ff on the OTA without
+       rotation, and the OTA page lists the figures after it.
    * - 14
      - The 150-period floor of Cmem is missed hot with bcs passives
      - Found by a later reading of the plan, which sizes Cmem at ff as the
@@ -288,6 +296,40 @@ names another commit.
        that sets a latch.
      - The detector benches of step 13. Until then the rule stands in the
        reason of ``stretch:detector:burst_flagged`` in ``signoff/pending``.
+   * - 16
+     - A chopper across the degeneration resistor makes Gm depend on the
+       chop rate
+     - Raised by the second review (finding 12). Reversing the input every
+       chop period flips about 115 mV across RDEG at 150 mV, and its 40
+       segments hold about 0.38 pF of body capacitance. Each reversal moves
+       about 22 fC through the pair, and the 25 nA mirror nodes lag each swap
+       by 0.2 to 0.5 us, so the rate would move with the chop frequency. The
+       same effect, smaller, was measured on this design: with the tails
+       exchanged straight between S1 and S2, the tail drains carried charge
+       across RDEG at every exchange, and the Gm seen with the rotation
+       running was 3.9 % above the DC Gm at tt (run "clocked").
+     - high
+     - No signal reversal. The rotation moves nodes only by mismatch-sized
+       steps, and the tails are exchanged below a pair of cascodes, so the
+       switched tail drains see two nodes within a few millivolts of each
+       other rather than S1 and S2.
+     - ``benches/ota_offset_clocked.sp`` (run "clocked") gives the Gm with
+       the rotation running beside the DC Gm of ``ota_dc``, and
+       ``spike_rate`` and ``ota_dc`` run with the divider in the block at
+       every corner in the sign-off run.
+   * - 17
+     - The NMOS fold and the output devices sit outside the choppers
+     - Raised by the second review (finding 13). With the inputs swapped and
+       the PMOS copies exchanged, the fold's ratio error keeps its sign in
+       both phases. The fold held about 20 % of the variance, about 4.8 mV
+       of sigma, so mean plus 3 sigma would be about 14 mV against the 1 mV
+       row. The 95 pA zero-current goal alone allowed 0.8 mV of mean offset.
+     - high
+     - The fold is exchanged as well, so every source and mirror that carries
+       signal to VMEM is rotated. The zero-input current's goal is tightened
+       to 25 pA, about 0.24 mV at ss, as its share of the row.
+     - Row ``ota_input_offset`` in every sign-off run, and the
+       ``zero_input_current`` row and its ``[[goal]]`` at 25 pA.
 
 Later changes
 -------------

@@ -64,15 +64,72 @@ Layout
 
 ``layout/modulator.py`` places the drawn cells and routes them. The OTA sits
 in its own guard ring at the bottom, the comparator and Cmem above it, and the
-logic in a row at the top, more than 70 um from the OTA. VDDA and VDDD have
-separate Metal5 rails. The block measures 104.8 um by 143.8 um, and the
-sign-off run below reports 15063 um2 against the specification's 20000 um2
-stretch row.
+logic in a row at the top. The OTA's rotation divider (``layout/rotator.py``,
+seven of the block's flip-flops stacked in one column) sits at the left of the
+OTA, with six routing columns between them. Its CLK comes down from the
+comparator's clock track and its RSTN from the track over the logic row. The
+six switch lines cross IBIAS at right angles and do not run beside VMEM,
+VINP, VINN or VTH. VDDA and VDDD have separate Metal5 rails.
+
+The block measures 136.4 um by 181.8 um, 24822 um2 in the DRC and LVS run
+of the layout (``signoff run signoff/modulator.toml --only drc,lvs`` at
+commit 1a394ff), against the specification's 20000 um2 stretch row, which
+it misses. The OTA alone grew from 104.7 um by 54.0 um to 104.7 um by
+92.1 um, mostly for the input pair's 2560 um2 of gate, and the divider's
+column adds 31.7 um of width. With the OTA's new height the block would
+need about 19000 um2 without the divider, and the divider's own 2786 um2
+then passes the row, so the row cannot be met with this input pair however
+the cells are placed.
+
+Offset budget
+-------------
+
+The OTA's input offset is one term of the rate error, equal to the
+specification's ``ota_input_offset`` row: mean plus and minus 3 sigma of
+1 mV. At 30 mV it moves the rate by up to 3.3 %, and at 150 mV by 0.7 %, so
+the 5 % spike-rate row at 30 mV leaves 1.7 % for everything else at a die
+at the edge of that row. The OTA page (section Offset cancellation) splits
+the row between the input pair, the rest of the mismatch, the static
+zero-input current (the 25 pA goal, 0.24 mV at ss) and the charge carried by
+the rotation.
+
+The rotation makes the membrane charge run up to about 8 fC ahead of or
+behind its average within a rotation of 12.8 us, about 2 % of one firing for
+the worst of 40 samples. The long-run rate does not carry it, but a single
+firing interval does. ``spike_rate`` measures one interval and has no
+mismatch, so it is not affected. The spike-rate study over mismatch
+measures one interval of each sample, so each of its figures can carry this
+term as well as the offset.
+
+The study is the row ``spike_rate_mismatch`` of
+``signoff/modulator-study.toml``: ``spike_rate`` at 30 mV on 8 fixed seeds
+at tt and ss on the extracted modulator, run with ``signoff sim
+signoff/modulator-study.toml spike_rate --corner tt,ss --at vin=30m``. It has
+not been recorded. One extracted run at 30 mV took more than 20 minutes of a
+core on the shared machine, and the 18 runs did not fit in the session, so the
+row ``unbuilt:study:ota_mismatch`` stays in ``signoff/pending``.
 
 Sign-off
 --------
 
-The figures are from ``signoff run signoff/modulator.toml -j 3`` at commit
+The table below is from before the OTA's rotation, and from before a fault
+of every hand bench was found: a ``.param vdd=1.2`` after sign-off's header
+held the supply at 1.2 V at every corner, so its ss and ff figures were taken
+at the wrong supply. The benches now take the corner's supply. The figures of
+the present design come from the sign-off run of CI and have not been entered
+here yet.
+
+In an interrupted sign-off run at commit 654d870 (``signoff run
+signoff/modulator.toml -j 5``, stopped during ``spike_rate``), the
+extracted ``ota_input_offset`` was 0.033 mV mean and 0.143 mV sigma at tt,
+0.206 and 0.141 mV at ss (0.63 mV worst on mean plus 3 sigma) and -0.047 and
+0.145 mV at ff. ``spike_rate`` then missed the 5 % row at tt (-6.2 % at
+60 mV) and ss (-6.1 % at 90 mV). That design exchanged the PMOS mirrors every
+400 ns, and the cause was the SWP line's unequal coupling into the mirror
+nodes (OTA page, section Rotation rate). The mirrors are now exchanged every
+6.4 us.
+
+The older figures are from ``signoff run signoff/modulator.toml -j 3`` at commit
 8b2fb16, after ``make all``, on the extracted modulator (Magic's extraction,
 because sign-off refuses the klayout-pex netlist, see ``signoff/pending``).
 That run ended with SIGNOFF OPEN. Every binding row that it measured is

@@ -91,7 +91,7 @@ if inputs[2] % (2 * PAIR_ROWS * ROW_CHAINS):
 print(f"ota.py: drawing from {SIZING}")
 
 drawing = sg13.Drawing("ota")
-router = sg13.Router(drawing)
+router = sg13.FixedRouter(drawing)
 
 # Place the resistor segments along x, S1 at the top
 bank_x, bank_y = 2.5, 2.0
@@ -272,7 +272,7 @@ for net in ("VINP", "VINN"):
     router.extend("G0", net, ring.right - PAD_HALF_WIDTH)
 
 # Route C0: bias, tail and switch gates
-router.channel("C0", strip_a + TAP + 0.26, y_a - 0.8)
+router.channel("C0", strip_a + TAP + 0.26, y_a - 0.34)
 router.pin("IBIAS", "C0", bias.terminals[0], *bias.span())
 router.pin("IBIAS", "C0", *ibias_bias, via=False)
 router.pin("IBIAS", "C0", *ibias_tails, via=False)
@@ -283,6 +283,16 @@ for net in ("IBIAS", "SWT", "SWTN"):
 router.tie("C0", "VSS", strip_a + TAP / 2)
 router.pin("VSS", "C0", bias.terminals[1], *bias.span())
 router.pin("VSS", "C0", tails.terminals[1], *tails.span())
+
+# Shield IBIAS from the switch lines
+# IBIAS takes the lowest C0 track and the switch lines the top two, with a VSS track from the ring between, because
+# every edge of SWT and SWTN would otherwise kick the tail gates through the sidewall capacitance.
+router.fix("C0", "IBIAS", 0)
+router.fix("C0", "SWT", 2)
+router.fix("C0", "SWTN", 3)
+router.channel("C0_shield", router.slots["C0"][1], router.slots["C0"][1])
+router.pin("VSS", "C0_shield", snap(ring.left + TAP / 2), router.slots["C0"][1])
+router.extend("C0_shield", "VSS", snap(tail_switches.right + 0.5))
 
 # Route C1: drains of row A, ends and gates of row B
 router.channel("C1", row_a_top + 0.4, y_b - 0.75)

@@ -33,7 +33,7 @@ def bench(name, seed):
 
 def flip_flop_levels(state):
     """Master and slave levels of the seven divider stages in a rotation state, as benches/ota_offset.sp sets them."""
-    bits = {0: 0, 1: 0, 2: state % 2, 3: state // 2 % 2, 4: 0, 5: 0, 6: state // 4}
+    bits = {0: 0, 1: 0, 2: 0, 3: state // 2 % 2, 4: 0, 5: state // 4, 6: state % 2}
     levels = {}
     for stage, bit in bits.items():
         # With its clock high a stage's master follows D = QN; each stage is clocked by the one before
@@ -107,6 +107,7 @@ def run(label, deck, folder, wanted):
 
 
 @pytest.mark.sim
+@pytest.mark.slow
 def test_state_offset_moves_spike_rate(tmp_path):
     held_figures = ["error_pct", "gm_ns", "cmem_pf", "zero_pa", "rotation_low", "rotation_high"]
     offset_figures = [f"state_pa_{state}" for state in range(8)] + ["gm_ns", "rotation_errors"]

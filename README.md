@@ -11,6 +11,7 @@ The same `blocks/NAME/sizing.toml` feeds the schematic (`kokif render`) and the 
 | `make size` | sizes the modulator with an Optuna study over tt, ss and ff and writes `report.md`, `report.json` and the best feasible `sizing.toml` in `build/kokif/size/modulator/` |
 | `make check` | builds every netlist and layout from source, extracts it with klayout-pex, runs the tests and runs `signoff run signoff/modulator.toml` whole |
 | `make test` | runs the pytest suite |
+| `make test-slow` | runs the tests of more than ten minutes, which CI leaves out (the OTA offset held against the spike rate, about 20 minutes) |
 
 They create the virtual environments on first use: `.venv` (Python 3.11, kokif, Optuna and pytest) and `.venv-pex` (Python 3.12, klayout-pex). `.ci/run` calls `make test` and then builds and signs off as `make check` does, with a hard limit of 60 minutes.
 
@@ -40,7 +41,7 @@ A row's margin is its distance from the nearer limit divided by the limit's size
 
 `make size` runs `kokif size modulator` with a budget of 100 ended trials (`TRIALS=`), one worker (`WORKERS=`) and seed 1 (`SEED=`). The study lives in an Optuna journal file beside the report, so the same command resumes an interrupted study. SIGTERM or SIGINT stops every worker and ngspice run of the command, marks the trials that were running failed and queues them again. Trials that a killed worker left running are treated the same way when the study is started again. A stopped trial does not count against the budget, the report names it with the simulations that it had ended, and the study stops when the budget of ended trials is reached. Only a one-worker study repeats exactly. With several workers each seeds its sampler from the study seed and its number, and TPE runs with a constant liar. `--storage postgresql://...` shares one study between machines.
 
-Each trial runs the DC and comparator benches (stage 1) at every corner first. Only a candidate that meets every search row and target of stage 1 goes on to the transient benches (stage 2), which include the 40 fixed offset samples. The report gives every row with its worst value, the corner and input that bound it and its margin, the best value reached for every unmet row and the trial that reached it, the benches that ran and did not with the reason, and the number of simulations and their ngspice time. `kokif report modulator --storage FILE` rewrites it from a study. The committed `blocks/modulator/sizing.toml` changes only with `--write-sizing`.
+Each trial runs the DC and comparator benches (stage 1) at every corner first. Only a candidate that meets every search row and target of stage 1 goes on to the transient benches (stage 2), which include the 40 fixed comparator offset samples, and a candidate that meets those too runs the OTA offset over its rotation states on 40 fixed samples at every corner (stage 3). The report gives every row with its worst value, the corner and input that bound it and its margin, the best value reached for every unmet row and the trial that reached it, the benches that ran and did not with the reason, and the number of simulations and their ngspice time. `kokif report modulator --storage FILE` rewrites it from a study. The committed `blocks/modulator/sizing.toml` changes only with `--write-sizing`.
 
 ## Sign-off
 
