@@ -351,6 +351,17 @@ between VRST and VTH:
   the switch lines, or pairs each coupling of SWP with an equal one of SWPN,
   would let the mirrors be exchanged faster again. It is not drawn yet.
 
+With the present order, run "clocked, extracted" gives a clocked average of
+-109 pA at tt, -158 pA at ss and -89 pA at ff on the extracted OTA and
+divider without mismatch, against static currents of a few tens of
+picoamperes. Taken at the schematic's Gm, that is about 0.9, 1.5 and 0.6 mV
+at the input, so the offset averaged over time after extraction misses the
+1 mV of the specification's row, although ``ota_offset``, which reads the
+operating points, meets it (section Offset results). The two half rotations
+of that run differ by about 200 pA, because each half starts with one edge
+of SWP and the mirror nodes take microseconds to recover from it. The miss is
+listed in ``signoff/pending`` until the switch lines are shielded.
+
 What is left of these effects is a systematic offset that the operating
 points of ``ota_offset`` cannot see. It is the difference between the
 clocked average and the static current with the same nominal devices. The
@@ -447,8 +458,11 @@ schematic (run "offset") and on sign-off's extraction.
      - -0.40, 0.61
 
 The last row adds the clocked difference of the previous table to every
-sample, which is how the specification's time-averaged figure would read.
-The worst, 0.91 mV at ss, is inside the 1 mV row.
+sample, which is how the specification's time-averaged figure would read on
+the schematic with the earlier order. The worst, 0.91 mV at ss, is inside
+the 1 mV row. After extraction the clocked difference is several times
+larger, as the section Rotation rate says, and the time-averaged figure
+misses the row.
 
 The share of the row left to each source, at ss:
 
@@ -536,6 +550,9 @@ project's root, and the view.
    * - clocked
      - ``signoff sim signoff/modulator-study.toml ota_offset_clocked --schematic --samples 0``
      - schematic
+   * - clocked, extracted
+     - ``signoff sim signoff/modulator-study.toml ota_offset_clocked --samples 0`` at commit 145ccba
+     - sign-off's Magic extraction of the OTA and the divider
    * - sign-off
      - ``signoff run signoff/modulator.toml -j 3``, its ``ota_dc`` runs and area
      - sign-off's Magic extraction of the modulator

@@ -20,7 +20,8 @@ TYPICAL = Corner("typical", "tt", 1.2, 27.0)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.+)$")
-FIGURE_RANGE = re.compile(rf"^(\w+)=({NUMBER})\.\.({NUMBER})$")
+# signoff prints one number where every run gave the same value, and low..high otherwise
+FIGURE_RANGE = re.compile(rf"^(\w+)=({NUMBER})(?:\.\.({NUMBER}))?$")
 ROW_LINE = re.compile(r"^row \w+, .+$")
 CLOSING_LINE = re.compile(r"^Not a sign-off\. .+$")
 
@@ -241,7 +242,7 @@ def bench_figures(corner, folder):
             for item in match[3].split(", "):
                 if not (found := FIGURE_RANGE.match(item)):
                     pytest.fail(f"cannot read {item!r} in {line!r}")
-                figures[found[1]] = (float(found[2]), float(found[3]))
+                figures[found[1]] = (float(found[2]), float(found[3] or found[2]))
         elif ROW_LINE.match(line):
             print(line)
         elif not CLOSING_LINE.match(line):
