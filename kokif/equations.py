@@ -423,11 +423,26 @@ def _check_devices(sized):
 FIT_OPTIONS = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9"
 
 
-def _operating_deck(corner, sized, current, common_mode, drain, kit):
+def _fit_deck(title, corner, kit, circuit, control):
+    """Deck of one pair fit run: the corner's header and supply around the circuit and control lines."""
     return "\n".join([
-        "* Operating point of the OTA pair",
+        f"* {title}",
         pdk.header(corner, kit),
         f"VDD vdd 0 {corner.vdd:g}",
+        *circuit,
+        FIT_OPTIONS,
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def _operating_deck(corner, sized, current, common_mode, drain, kit):
+    circuit = [
         f"IBIAS vdd bias {current:.6e}",
         _mos("MB", "bias", "bias", "0", sized.tail),
         "* cascode bias",
@@ -442,10 +457,8 @@ def _operating_deck(corner, sized, current, common_mode, drain, kit):
         f"VG gate 0 {common_mode:g}",
         f"VD drain 0 {drain:g}",
         _mos("M", "drain", "gate", "source", sized.input),
-        FIT_OPTIONS,
-        ".control",
-        "set num_threads=1",
-        "set numdgt=12",
+    ]
+    control = [
         "op",
         "let source_voltage = v(source)",
         "let bias_voltage = v(bias)",
@@ -457,17 +470,12 @@ def _operating_deck(corner, sized, current, common_mode, drain, kit):
         "print cascode_voltage",
         "print tail_voltage",
         "print drain_current",
-        ".endc",
-        ".end",
-        "",
-    ])
+    ]
+    return _fit_deck("Operating point of the OTA pair", corner, kit, circuit, control)
 
 
 def _step_deck(corner, sized, point, common_mode, drain, kit):
-    return "\n".join([
-        "* Small-signal steps of the OTA pair",
-        pdk.header(corner, kit),
-        f"VDD vdd 0 {corner.vdd:g}",
+    circuit = [
         f"VBH bias_held 0 {point['bias_voltage']:.12g}",
         f"VCH ncas_held 0 {point['cascode_voltage']:.12g}",
         f"VSH source_set 0 {point['source_voltage']:.12g}",
@@ -479,10 +487,8 @@ def _step_deck(corner, sized, point, common_mode, drain, kit):
         _mos("MCH", "cascode_held", "ncas_held", "switched_held", sized.tail_cascode),
         _mos("MSH", "tail_held", "vdd", "switched_held", sized.nswitch),
         _mos("MTH", "tail_held", "bias_held", "0", sized.tail),
-        FIT_OPTIONS,
-        ".control",
-        "set num_threads=1",
-        "set numdgt=12",
+    ]
+    control = [
         "",
         "* step the gate",
         f"dc VGH {common_mode - STEP_V:.6f} {common_mode + STEP_V:.6f} {STEP_V:g}",
@@ -497,10 +503,8 @@ def _step_deck(corner, sized, point, common_mode, drain, kit):
         f"let tail_gds = (i(vta)[2] - i(vta)[0]) / {2 * STEP_V:g}",
         "print source_gms",
         "print tail_gds",
-        ".endc",
-        ".end",
-        "",
-    ])
+    ]
+    return _fit_deck("Small-signal steps of the OTA pair", corner, kit, circuit, control)
 
 
 def _single(figures, where):

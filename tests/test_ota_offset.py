@@ -188,15 +188,11 @@ def test_nonzero_rotation_errors_fail_without_ngspice(tmp_path, monkeypatch):
     assert run.error.startswith("rotation_errors = 1, not 0") and not run.values
 
 
-def test_must_be_zero_names_a_printed_figure(tmp_path):
-    (tmp_path / "templates").mkdir()
-    (tmp_path / "templates" / "ota_offset.sp.j2").write_text("* empty\n")
-    (tmp_path / "block.toml").write_text(
-        'spec = "signoff/modulator.limits.toml"\ncells = ["ota"]\n'
-        '[[bench]]\nname = "ota_offset"\ntemplate = "ota_offset.sp.j2"\nfigures = ["vos_mv"]\n'
-        'must_be_zero = ["rotation_errors"]\n[[search]]\nrow = "ota_input_offset"\n')
+def test_must_be_zero_names_a_printed_figure(scratch_block):
+    folder = scratch_block("ota", "ota_offset", ["vos_mv"],
+                           'must_be_zero = ["rotation_errors"]\n[[search]]\nrow = "ota_input_offset"\n')
     with pytest.raises(block.BlockError, match="not among its figures"):
-        block.load(tmp_path, ROOT)
+        block.load(folder, ROOT)
 
 
 # Sampling and levels of the block's own bench

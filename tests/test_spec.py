@@ -41,15 +41,10 @@ def test_bad_limits_fail_clearly(name, words):
     print(error.value)
 
 
-def test_block_with_unknown_bench_figure_fails(tmp_path):
-    (tmp_path / "templates").mkdir()
-    (tmp_path / "templates" / "ota_dc.sp.j2").write_text("* empty\n")
-    (tmp_path / "block.toml").write_text(
-        'spec = "signoff/modulator.limits.toml"\ncells = ["ota"]\n'
-        '[[bench]]\nname = "ota_dc"\ntemplate = "ota_dc.sp.j2"\nfigures = ["gm0_ns"]\n'
-        '[[search]]\nrow = "ota_supply_current"\n')
+def test_block_with_unknown_bench_figure_fails(scratch_block):
+    folder = scratch_block("ota", "ota_dc", ["gm0_ns"], '[[search]]\nrow = "ota_supply_current"\n')
     with pytest.raises(block.BlockError, match="does not print"):
-        block.load(tmp_path, ROOT)
+        block.load(folder, ROOT)
 
 
 def test_block_with_unknown_row_fails(tmp_path):
@@ -58,16 +53,12 @@ def test_block_with_unknown_row_fails(tmp_path):
         block.load(tmp_path, ROOT)
 
 
-def test_target_samples_need_a_statistic(tmp_path):
-    (tmp_path / "templates").mkdir()
-    (tmp_path / "templates" / "offset.sp.j2").write_text("* empty\n")
-    (tmp_path / "block.toml").write_text(
-        'spec = "signoff/modulator.limits.toml"\ncells = ["comparator"]\n'
-        '[[bench]]\nname = "offset"\ntemplate = "offset.sp.j2"\nfigures = ["offset_mv"]\n'
-        '[[search]]\nrow = "comparator_offset_sigma"\n'
-        '[[target]]\nname = "aim"\nfigure = "offset.offset_mv"\nmax = 3.0\nsamples = 40\n')
+def test_target_samples_need_a_statistic(scratch_block):
+    folder = scratch_block("comparator", "offset", ["offset_mv"],
+                           '[[search]]\nrow = "comparator_offset_sigma"\n'
+                           '[[target]]\nname = "aim"\nfigure = "offset.offset_mv"\nmax = 3.0\nsamples = 40\n')
     with pytest.raises(block.BlockError, match="go together"):
-        block.load(tmp_path, ROOT)
+        block.load(folder, ROOT)
 
 
 def test_modulator_targets_with_samples():
