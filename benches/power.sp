@@ -12,6 +12,14 @@
 .param vin=150m vrst=0.6 vref=65m ibias=25n
 .param release=250n
 
+* Truncation-error tolerance 20 (ngspice's default is 7) and a 10 ns largest step in the firing
+* period. With the 1 ns step and the default, one clock period of the extracted modulator cost about
+* 2 s of a core. Against those runs on one extracted netlist at ff and 150 mV, the error, the reset
+* residual and the period were unchanged and the threshold shift moved by 0.011 mV, under a tenth of
+* its margin (page Integrate-and-fire modulator, section Simulation cost). reltol=1e-3 and chgtol=1e-13
+* were also tried and rejected: each let the latch settle against its input in one clock period.
+.options trtol=20
+
 * supplies and references
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
@@ -94,7 +102,7 @@ alter RFORCE = 1e12
 alter VHOLD dc = 0
 alter VCLOCKING dc = 1
 alter VWOBBLE sin = [ 0 0 1meg 300n ]
-tran 0.1n $&finish 0 1n
+tran 0.1n $&finish 0 10n
 let spike_at_op = v(spike)[0]
 print spike_at_op
 let half = 0.5 * v(vddd)[0]

@@ -212,7 +212,7 @@ trunk_x = snap(max(pair_right, mtc1.right, fold.right, ndio.right, mn4.right) + 
 gate_top = max(chain.top for chain in [fold_switches] + [chain for *_, chain, _ in mirrors]) + sg13.CONTACT_OFFSET
 width = max(bank_x + res_l + 0.61 + 0.34 + TAP, trunk_x + len(trunks) * TRUNK_PITCH + 1.0)
 height = max(well.top + 0.8 + TAP, fold_switches.top + sg13.GATE_EXTENSION + sg13.CONTACT_BAR + 0.4 + TAP,
-             gate_top + 4 * PITCH + 0.3)
+             gate_top + 5 * PITCH + 0.3)
 ring = drawing.ring("ptap1", 0, 0, width, height)
 for y in [strip0] + pair_strips + [strip_a, strip1]:
     drawing.place("ptap1", {"w": um(ring.width()), "l": um(TAP)}, 0, y)
@@ -347,7 +347,7 @@ for net, x in zip(("CN1", "NF1", "CN3", "NF3", "CN1"), fold_switches.terminals):
 router.extend("C4", "VOUT", ring.right - PAD_HALF_WIDTH)
 
 # Route the switch gates over the top of the cell, away from the high-impedance nets
-router.channel("CT", snap(gate_top + PITCH), snap(gate_top + 4 * PITCH))
+router.channel("CT", snap(gate_top + PITCH), snap(gate_top + 5 * PITCH))
 for *_, contacts in mirrors:
     for net, contact in zip(("SWP", "SWPN", "SWP", "SWPN"), contacts):
         router.pin(net, "CT", *contact, via=False)
@@ -355,6 +355,16 @@ for net, contact in zip(("SWFN", "SWF", "SWFN", "SWF"), fold_gates):
     router.pin(net, "CT", *contact, via=False)
 for net in ("SWP", "SWPN", "SWF", "SWFN"):
     router.extend("CT", net, ring.left + PAD_HALF_WIDTH)
+
+# Shield the mirror nodes from the switch lines
+# The lowest CT track was SWP's, and the extracted OTA coupled it with about 0.2 fF each to D1, PA3 and another mirror
+# node while SWPN coupled about 0.01 fF: at each exchange that unequal charge moved the mirror gates and left an
+# offset in the clocked average. A VSS track from the ring now takes the lowest slot, under all four switch lines.
+for slot, net in enumerate(("SWP", "SWPN", "SWFN", "SWF"), start=1):
+    router.fix("CT", net, slot)
+router.channel("CT_shield", router.slots["CT"][0], router.slots["CT"][0])
+router.pin("VSS", "CT_shield", snap(ring.left + TAP / 2), router.slots["CT"][0])
+router.extend("CT_shield", "VSS", max(contact[0] for contact in fold_gates) + 0.5)
 
 # Join the channels
 for index, net in enumerate(trunks):

@@ -31,25 +31,28 @@ def bench(name, seed):
     return text.replace(".include ../cells/", f".include {ROOT / 'cells'}/")
 
 
-def flip_flop_levels(state):
-    """Master and slave levels of the seven divider stages in a rotation state, as benches/ota_offset.sp sets them."""
-    bits = {0: 0, 1: 0, 2: 0, 3: state // 2 % 2, 4: 0, 5: state // 4, 6: state % 2}
+def switch_levels(state):
+    """The levels of the six switch lines in a rotation state: b2 drives SWP, b3 SWT and b4 SWF."""
+    bits = {"SWP": state % 2, "SWT": state // 2 % 2, "SWF": state // 4}
     levels = {}
-    for stage, bit in bits.items():
-        # With its clock high a stage's master follows D = QN; each stage is clocked by the one before
-        clock = bits[stage - 1] if stage >= 1 else 0
-        levels[f"xdut.xrot.xdiv{stage}.ma"] = 1 - bit if clock else bit
-        levels[f"xdut.xrot.xdiv{stage}.sa"] = 1 - bit
+    for net, bit in bits.items():
+        levels[net] = bit
+        levels[f"{net}N"] = 1 - bit
     return levels
 
 
-def held_modulator(folder):
-    """The modulator with its rotator stopped: CLK on VSS and RSTN on VDDD."""
+def held_modulator(folder, state):
+    """The modulator with its divider taken out and each switch line tied to its rail for one state.
+
+    Tied lines hold the OTA in the state as a stopped divider would, and the 196 transistors of the
+    divider, which ngspice evaluates at every step although they do not switch, are not simulated.
+    """
     text = (ROOT / "cells" / "modulator.spice").read_text()
     assert text.count(ROTATOR) == 1, "cells/modulator.spice has no XROT line as the test expects"
+    ties = "".join(f"RTIE_{net} {net} {'VDDD' if level else 'VSS'} 1\n" for net, level in switch_levels(state).items())
     path = Path(folder) / "modulator_held.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text.replace(ROTATOR, ROTATOR.replace("CLK RSTN", "VSS VDDD")))
+    path.write_text(text.replace(ROTATOR + "\n", ties))
     return path
 
 
@@ -69,19 +72,7 @@ def held_deck(seed, state, folder):
     text = text.replace("vin=150m", f"vin={VIN * 1e3:g}m")
     include = f".include {ROOT / 'cells'}/modulator.spice\n"
     assert text.count(include) == 1
-    cells = f".include {held_modulator(folder)}\n"
-    if "/rotator.spice" not in text:
-        cells = f".include {ROOT / 'cells'}/rotator.spice\n" + cells
-    text = text.replace(include, cells)
-
-    # Set the divider state by .ic, and also tie each master and slave node to its rail through
-    # 1 kOhm. The dc sweeps that take Gm and the input ignore .ic, and with .nodeset alone gmin
-    # stepping left the divider cleared (state 0) there. The ties carry no current in the set state.
-    levels = flip_flop_levels(state)
-    held = "".join(f".ic v({node})={{vdd * {level}}}\n" for node, level in levels.items())
-    held += "".join(f"RHOLD{index} {node} {'vddd' if level else '0'} 1k\n" for index, (node, level) in enumerate(levels.items()))
-    assert text.count("\n.control\n") == 1
-    text = text.replace("\n.control\n", f"\n{held}\n.control\n")
+    text = text.replace(include, f".include {held_modulator(folder, state)}\n")
 
     # Print the zero-input current of the Gm sweep
     slope = "let gm = (i(VFORCE)[21] - below) / 1m\n"

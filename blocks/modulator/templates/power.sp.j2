@@ -7,6 +7,9 @@
 .param vin={{ vin }} vrst={{ conditions.vrst }} vref={{ conditions.vref }} ibias={{ sizing.ota.ibias_na }}n
 .param period={{ '%g' % period }} release={{ '%g' % release }}
 
+* the firing period's tolerances, as in the hand bench of the same name
+.options trtol=20
+
 Vanalog vdda 0 {vdd}
 Vdigital vddd 0 {vdd}
 Iref vdda ibias {ibias}
@@ -62,7 +65,7 @@ alter Vwobble sin = [ 0 0 1meg 300n ]
 alter Rhold = 1e12
 let ideal_period = membrane * {{ '%g' % conditions.vref }} / (transconductance * {{ vin }})
 let stop_time = {{ '%g' % release }} + 1.5 * ideal_period + 1u
-tran 0.1n $&stop_time 0 1n
+tran 0.1n $&stop_time 0 10n
 let spike_at_op = v(spike)[0]
 print spike_at_op
 let level = {{ corner.vdd }} / 2
