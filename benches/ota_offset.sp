@@ -28,7 +28,7 @@ VCLK clk 0 0
 VRSTN rstn 0 {vdd}
 XDUT vdda vddd 0 vinp vinn vswitch vth ibias clk rstn spike vmem modulator
 
-* The rotation state: bits b2, b3 and b4 drive SWP, SWT and SWF from flip-flops 6, 3 and 5 of
+* The rotation state: bits b2, b3 and b4 drive SWP, SWT and SWF from flip-flops 5, 3 and 6 of
 * the divider. Each flip-flop's state is given to its master node MA and slave node SA; the initial
 * operating point of a transient holds them there and solves the rest. With its clock low a
 * flip-flop's master holds Q and its slave follows, so MA = Q; with its clock high the master follows
@@ -39,8 +39,8 @@ XDUT vdda vddd 0 vinp vinn vswitch vth ibias clk rstn spike vmem modulator
 .ic v(xdut.xrot.xdiv2.ma)=0 v(xdut.xrot.xdiv2.sa)={vdd}
 .ic v(xdut.xrot.xdiv3.ma)={vdd * b3} v(xdut.xrot.xdiv3.sa)={vdd * (1 - b3)}
 .ic v(xdut.xrot.xdiv4.ma)={vdd * b3} v(xdut.xrot.xdiv4.sa)={vdd}
-.ic v(xdut.xrot.xdiv5.ma)={vdd * b4} v(xdut.xrot.xdiv5.sa)={vdd * (1 - b4)}
-.ic v(xdut.xrot.xdiv6.ma)={vdd * (b4 ? 1 - b2 : b2)} v(xdut.xrot.xdiv6.sa)={vdd * (1 - b2)}
+.ic v(xdut.xrot.xdiv5.ma)={vdd * b2} v(xdut.xrot.xdiv5.sa)={vdd * (1 - b2)}
+.ic v(xdut.xrot.xdiv6.ma)={vdd * (b2 ? 1 - b4 : b4)} v(xdut.xrot.xdiv6.sa)={vdd * (1 - b4)}
 * the spike flip-flop holds 0, as it does between firings
 .ic v(xdut.xff.ma)=0 v(xdut.xff.sa)={vdd}
 

@@ -15,7 +15,7 @@ FOLDER = os.path.dirname(OUT) or "."
 
 STAGES = 7
 # Stages whose outputs leave the cell, with the names of their Q and QN
-OUTPUTS = {3: ("SWT", "SWTN"), 5: ("SWF", "SWFN"), 6: ("SWP", "SWPN")}
+OUTPUTS = {3: ("SWT", "SWTN"), 5: ("SWP", "SWPN"), 6: ("SWF", "SWFN")}
 # Metal4 columns over a stage, and the Metal3 tracks between stages, measured down from the shared ring
 PITCH = 0.7
 FEEDBACK_DROP = 0.8

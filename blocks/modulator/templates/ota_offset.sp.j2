@@ -20,7 +20,7 @@ Vclock clk 0 0
 Vrelease rstn 0 {vdd}
 Xmodulator vdda vddd 0 vinp vinn switch vth ibias clk rstn spike vmem modulator
 
-* Set the rotation bits b2, b3 and b4 (SWP, SWT and SWF, from divider stages 6, 3 and 5) on the
+* Set the rotation bits b2, b3 and b4 (SWP, SWT and SWF, from divider stages 5, 3 and 6) on the
 * master and slave nodes of each stage. With its clock low a stage's master holds Q, and with its
 * clock high it follows D = QN. Each stage is clocked by the Q of the one before, and stages 0, 1,
 * 2 and 4 hold 0.
@@ -29,8 +29,8 @@ Xmodulator vdda vddd 0 vinp vinn switch vth ibias clk rstn spike vmem modulator
 .ic v(xmodulator.xrot.xdiv2.ma)=0 v(xmodulator.xrot.xdiv2.sa)={vdd}
 .ic v(xmodulator.xrot.xdiv3.ma)={vdd * b3} v(xmodulator.xrot.xdiv3.sa)={vdd * (1 - b3)}
 .ic v(xmodulator.xrot.xdiv4.ma)={vdd * b3} v(xmodulator.xrot.xdiv4.sa)={vdd}
-.ic v(xmodulator.xrot.xdiv5.ma)={vdd * b4} v(xmodulator.xrot.xdiv5.sa)={vdd * (1 - b4)}
-.ic v(xmodulator.xrot.xdiv6.ma)={vdd * (b4 ? 1 - b2 : b2)} v(xmodulator.xrot.xdiv6.sa)={vdd * (1 - b2)}
+.ic v(xmodulator.xrot.xdiv5.ma)={vdd * b2} v(xmodulator.xrot.xdiv5.sa)={vdd * (1 - b2)}
+.ic v(xmodulator.xrot.xdiv6.ma)={vdd * (b2 ? 1 - b4 : b4)} v(xmodulator.xrot.xdiv6.sa)={vdd * (1 - b4)}
 * hold the spike flip-flop at 0, as between firings
 .ic v(xmodulator.xff.ma)=0 v(xmodulator.xff.sa)={vdd}
 
