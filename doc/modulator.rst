@@ -71,12 +71,12 @@ comparator's clock track and its RSTN from the track over the logic row. The
 six switch lines cross IBIAS at right angles and do not run beside VMEM,
 VINP, VINN or VTH. VDDA and VDDD have separate Metal5 rails.
 
-The block measures 136.4 um by 181.8 um, 24822 um2 in the DRC and LVS run
-of the layout (``signoff run signoff/modulator.toml --only drc,lvs`` at
-commit 1a394ff), against the specification's 20000 um2 stretch row, which
-it misses. The OTA alone grew from 104.7 um by 54.0 um to 104.7 um by
-92.1 um, mostly for the input pair's 2560 um2 of gate, and the divider's
-column adds 31.7 um of width. With the OTA's new height the block would
+The block measures 136.4 um by 182.2 um, 24868 um2 in the DRC and LVS run
+of the layout (``signoff run signoff/modulator.toml --only drc,lvs,pex`` at
+commit 9240249), against the specification's 20000 um2 stretch row, which
+it misses. Sign-off prints the miss as a note of every run. The OTA alone
+grew from 104.7 um by 54.0 um to 104.7 um by 92.5 um, mostly for the input
+pair's 2560 um2 of gate, and the divider's column adds 31.7 um of width. With the OTA's new height the block would
 need about 19000 um2 without the divider, and the divider's own 2786 um2
 then passes the row, so the row cannot be met with this input pair however
 the cells are placed.
@@ -91,7 +91,11 @@ the 5 % spike-rate row at 30 mV leaves 1.7 % for everything else at a die
 at the edge of that row. The OTA page (section Offset cancellation) splits
 the row between the input pair, the rest of the mismatch, the static
 zero-input current (the 25 pA goal, 0.24 mV at ss) and the charge carried by
-the rotation.
+the rotation. ``ota_offset`` reads operating points and cannot see that
+charge, so the OTA page adds the clocked differences of its run "clocked,
+final" to sign-off's 40 extracted samples. The time-averaged offset is then
+-0.57 to 0.45 mV at tt, -0.18 to 0.83 mV at ss and -0.71 to 0.33 mV at ff,
+inside the row.
 
 The rotation makes the membrane charge run up to about 8 fC ahead of or
 behind its average within a rotation of 12.8 us, about 2 % of one firing for
@@ -105,36 +109,22 @@ The study is the row ``spike_rate_mismatch`` of
 ``signoff/modulator-study.toml``: ``spike_rate`` at 30 mV on 8 fixed seeds
 at tt and ss on the extracted modulator, run with ``signoff sim
 signoff/modulator-study.toml spike_rate --corner tt,ss --at vin=30m``. It has
-not been recorded. One extracted run at 30 mV took more than 20 minutes of a
-core on the shared machine, and the 18 runs did not fit in the session, so the
-row ``unbuilt:study:ota_mismatch`` stays in ``signoff/pending``.
+not been recorded. Each of its 16 runs takes 20 to 30 minutes of a core, and
+the row ``unbuilt:study:ota_mismatch`` stays in ``signoff/pending`` until it
+is. The cross-check of ``tests/test_offset_cross_check.py`` (one seed, the
+rotation held in one state, on the schematic) runs outside CI as ``make
+test-slow``.
 
 Sign-off
 --------
 
-The table below is from before the OTA's rotation, and from before a fault
-of every hand bench was found: a ``.param vdd=1.2`` after sign-off's header
-held the supply at 1.2 V at every corner, so its ss and ff figures were taken
-at the wrong supply. The benches now take the corner's supply. The figures of
-the present design come from the sign-off run of CI and have not been entered
-here yet.
-
-In an interrupted sign-off run at commit 654d870 (``signoff run
-signoff/modulator.toml -j 5``, stopped during ``spike_rate``), the
-extracted ``ota_input_offset`` was 0.033 mV mean and 0.143 mV sigma at tt,
-0.206 and 0.141 mV at ss (0.63 mV worst on mean plus 3 sigma) and -0.047 and
-0.145 mV at ff. ``spike_rate`` then missed the 5 % row at tt (-6.2 % at
-60 mV) and ss (-6.1 % at 90 mV). That design exchanged the PMOS mirrors every
-400 ns, and the cause was the SWP line's unequal coupling into the mirror
-nodes (OTA page, section Rotation rate). The mirrors are now exchanged every
-6.4 us.
-
-The older figures are from ``signoff run signoff/modulator.toml -j 3`` at commit
-8b2fb16, after ``make all``, on the extracted modulator (Magic's extraction,
-because sign-off refuses the klayout-pex netlist, see ``signoff/pending``).
-That run ended with SIGNOFF OPEN. Every binding row that it measured is
-met, and the one open item is the OTA input offset row, which has no bench
-yet. The 100 MHz stretch row is missed.
+The figures below are from the clean-clone CI run at commit 9240249
+(``.ci/run``, which ends with ``signoff run signoff/modulator.toml``), on
+sign-off's Magic extraction of the modulator, because sign-off refuses the
+klayout-pex netlist (see ``signoff/pending``). That run ended with SIGNOFF
+PASS in 2923 s on eight cores. Every binding row is met, and the fault
+``short_degeneration`` failed ``ota_gm_linearity`` as it must. The ENOB row
+has no bench yet, and the 100 MHz and area stretch rows are missed.
 
 .. list-table::
    :header-rows: 1
@@ -145,35 +135,35 @@ yet. The 100 MHz stretch row is missed.
      - Where
    * - OTA Gm linearity
      - within 10 %
-     - -2.85 %
+     - -3.36 %
      - ff
    * - OTA supply current
      - 250 nA
-     - 163.5 nA
+     - 156.8 nA
      - ss
    * - OTA input offset, mean plus and minus 3 sigma
      - within 1 mV
-     - not measured yet (step 6)
-     - tt, ss, ff, 40 samples
+     - -0.64 mV
+     - ff, 40 samples
    * - Spike-rate error
      - within 5 %
-     - -2.35 %
+     - -2.43 %
      - ff, 150 mV
    * - Modulator current
      - 12 uA
-     - 4.54 uA
-     - ss
+     - 6.89 uA
+     - tt
    * - Comparator decision time
      - 2 ns
-     - 0.56 ns
+     - 0.55 ns
      - ss
    * - Comparator offset sigma
      - 4 mV
-     - 3.54 mV
+     - 2.50 mV
      - tt, 40 samples
    * - Offset mean plus and minus 3 sigma
      - within 12 mV
-     - 11.29 mV
+     - -7.61 mV
      - tt, 40 samples
    * - ENOB (stretch)
      - at least 6 bit
@@ -185,97 +175,175 @@ yet. The 100 MHz stretch row is missed.
      - ff
    * - Area (stretch)
      - 20000 um2
-     - 15063 um2
+     - 24868 um2
      -
    * - Zero-input current (own budget)
-     - 95 pA
-     - 16.6 pA
-     - ss
+     - 25 pA
+     - 20.2 pA
+     - ff
    * - Threshold shift (own budget)
      - -0.33 to 0.75 mV
-     - 0.38 mV
+     - 0.36 mV
      - tt, 150 mV
    * - Reset residual (own budget)
      - 0.2 mV
      - 0.18 mV
      - ff, 30 mV
 
-The offset sigma of 3.54 mV on the extracted modulator against 2.21 mV on
-the schematic (``signoff sim signoff/modulator.toml offset --schematic
---samples 40`` at the same commit) is a sampling effect, not a property of
-the layout. The flat extracted netlist orders its devices differently, so
-the same 40 seeds draw other values for each device. In runs recorded in
-commit 6b9273c, applying one netlist's draws to the other moved each offset
-by only 0.23 mV (standard deviation over the 40 seeds), and seeds 20001 to
-20040 (``--seed 2``) gave 2.07 mV extracted and 2.52 mV on the schematic. A
-linear fit of the offsets to the device draws in the same runs put the true
-sigma near 2.5 mV, led by the preamplifier pair (1.9 mV) and the latch input
-pair divided by the preamplifier gain (1.2 mV). Both offset rows are met,
-the 3-sigma row with only 0.7 mV of margin for these 40 seeds.
-
-The 100 MHz stretch row is met on the schematic (0.59 ns worst, at ss, in
-the runs of the Comparator page, section Results) and missed after
-extraction at ff, where one decision repeats the previous one. In runs
-recorded in commit 6b9273c, the preamplifier output settled with a time
-constant of about 11 ns, as long as the 100 MHz period, and couplings of
-under 1 fF from CLK and from the decision outputs DECP and DECN onto its
-outputs PN and PP acted as hysteresis. Moving those couplings to ground in
-the extracted netlist removed the wrong decision. At 10 MHz the
-preamplifier has about five time constants to settle.
+The spike-rate error lies between -2.43 % and 1.33 % over the 15 runs, and
+the input offset between -0.38 and 0.64 mV at ss and -0.56 and 0.47 mV at
+tt. The comparator's offset sigma moves between netlists for the same seeds,
+because the flat extracted netlist orders its devices differently and the
+seeds draw other values for each device. In runs recorded in commit 6b9273c,
+applying one netlist's draws to the other moved each offset by only 0.23 mV
+(standard deviation over the 40 seeds), and a linear fit of the offsets to
+the device draws put the true sigma near 2.5 mV, led by the preamplifier
+pair (1.9 mV) and the latch input pair divided by the preamplifier gain
+(1.2 mV).
 
 Simulation cost
 ---------------
 
-One clock period of the extracted modulator costs 0.16 s of one core in
-``spike_rate``, measured over the 15 runs of the clean-clone CI run recorded
-in commit 84ac871 (7406 clock periods in 1202 s, eight runs at a time on
-eight cores). The plan's estimate was 0.1 s. An earlier sign-off run with an
-abstol of 1e-14 cost 0.33 s per period. In the sign-off run at commit
-8b2fb16, three runs at a time on a shared machine with a load of about
-nine on eight logical cores, the same 15 runs took 1.33 s of wall time per
-clock period (8761 s for 6592 periods). The cost has not been measured again on an idle machine,
-so the budget below still rests on the CI run.
+Before the OTA's rotation, one clock period of the extracted modulator cost
+0.16 s of one core in ``spike_rate``, measured over the 15 runs of the
+clean-clone CI run recorded in commit 84ac871. The rotation divider adds
+196 transistors to the 176 of the rest of the extracted block, and ngspice
+evaluates every PSP device at every Newton iteration, whether it switches
+or not. With the 1 ns largest step of the earlier benches, a clock period
+then cost 1.7 to 1.9 s of a core with four to eight runs at a time on this
+machine (run "cost windows"), and the CI run of commit 61e17db stopped at
+60 minutes in ``spike_rate``. On the schematic the same window cost 1.21 s
+per period with the divider, 0.85 s with four of its seven stages and
+0.34 s with its six outputs tied to fixed levels. The cost grows with the
+transistor count, at 4.6 to 4.8 us per transistor and Newton iteration.
 
-.. list-table:: CI budget
+The firing-period transients of ``spike_rate`` and ``power`` therefore run
+with a truncation-error tolerance (trtol) of 20 instead of ngspice's 7 and a
+largest step of 10 ns. The options were held against the 1 ns runs on one
+extracted netlist at ff and 150 mV (run "options"):
+
+.. list-table:: Simulator options at ff, 150 mV (run "options")
+   :header-rows: 1
+
+   * - Options
+     - Error (%)
+     - Threshold shift (mV)
+     - Reset residual (mV)
+     - Run time (s)
+   * - 1 ns step, as before
+     - -4.607
+     - 0.156
+     - 0.155
+     - 413
+   * - 10 ns step
+     - -4.607
+     - 0.156
+     - 0.156
+     - 400
+   * - trtol 20
+     - -4.607
+     - 0.166
+     - 0.155
+     - 378
+   * - trtol 20, 10 ns step (taken)
+     - -4.607
+     - 0.167
+     - 0.155
+     - 252
+   * - trtol 20, 5 ns step
+     - -4.607
+     - 0.165
+     - 0.155
+     - 269
+   * - trtol 20, 20 ns step
+     - -2.981
+     - -0.907
+     - 0.162
+     - 242
+   * - trtol 40
+     - -4.607
+     - 0.181
+     - 0.155
+     - 274
+   * - reltol 1e-3, 10 ns step
+     - 676
+     - -57.6
+     - 0.164
+     - 209
+   * - chgtol 1e-13, trtol 20, 10 ns step
+     - 642
+     - -57.6
+     - 0.151
+     - 153
+
+The run times were taken with five to ten runs at a time on eight cores, so
+they compare only roughly. The options taken move the threshold shift by
+0.011 mV, a fiftieth of its margin, and leave the error and the reset
+residual as they were. With a 20 ns step the preamplifier's settling is
+lost and the comparator fires 0.9 mV below VTH. A reltol of 1e-3 or a
+chgtol of 1e-13 lets the latch settle against its input in one clock period
+(at 2.30 us in the first of those runs, with VMEM 58 mV below VTH), which no
+design change explains. At tt and 30 mV on the same netlist the options
+taken gave -13.376 % against -13.376 %, 0.124 mV of threshold shift against
+0.093 mV and 0.096 mV of reset residual against 0.096 mV, in 1517 s against
+2647 s. The large error is that netlist's own: it is the layout in which the
+SWP line coupled into the mirror nodes (OTA page, section Rotation rate).
+
+.. list-table:: Runs of this section
+   :header-rows: 1
+
+   * - Run
+     - What was run
+   * - cost windows
+     - 5 us and 10 us clocked windows of the ss, 30 mV ``spike_rate`` deck, extracted and on the schematic, with ``rusage all``; the cost per period is the difference of the two lengths
+   * - options
+     - the ff, 150 mV and the tt, 30 mV ``spike_rate`` decks of a local ``signoff run signoff/modulator.toml`` on the layout of commit 48ca469, each run whole in ``ngspice -b`` with the options of the table in place of the bench's
+
+.. list-table:: CI budget (clean-clone CI run at commit 9240249, eight cores)
    :header-rows: 1
 
    * - Step
      - Core minutes
-     - Minutes on 2 cores
-   * - Install (virtual environments, klayout-pex)
-     - 0.3
-     - 0.3
-   * - pytest
-     - 1
-     - 1
-   * - Render, draw and extract with klayout-pex
-     - 3
-     - 3
+     - Longest run (min)
+   * - Install and pytest (two at a time)
+     - 13
+     - 7.4
+   * - Draw and extract with klayout-pex
+     - 6.5
+     - 2.6
    * - DRC, LVS and extraction in sign-off
-     - 0.5
-     - 0.3
-   * - ``spike_rate``, 15 runs of one firing period
-     - 20
-     - 10
-   * - ``offset``, 40 trim searches
-     - 8
-     - 4
-   * - ``power``, 3 runs of one firing period at 150 mV
-     - 1.8
-     - 0.9
-   * - ``ota_dc``, ``comparator``, ``comparator_fast``
      - 0.3
      - 0.2
+   * - ``spike_rate``, 15 runs of one firing period
+     - 166
+     - 29.1 (ss, 30 mV)
+   * - ``ota_offset``, 120 runs of eight states
+     - 42
+     - 0.4
+   * - ``offset``, 40 trim searches
+     - 40
+     - 1.2
+   * - ``power``, 3 runs of one firing period at 150 mV
+     - 15
+     - 6.1
+   * - ``ota_dc``, ``comparator``, ``comparator_fast``
+     - 2
+     - 0.4
    * - Faults
-     - 0.3
-     - 0.3
-   * - Total
-     - about 35
-     - about 20
+     - 0.7
+     - 0.7
 
 The bench rows are the run times of each ngspice run of that CI run, summed
-by bench. The whole ``.ci/run`` took 416 s
-on eight cores. It has not been timed on two cores, and no bench needed to
-be shortened. The ENOB bench is not written yet and comes in step 10 of the
-order of work (Kokif architecture, section Order of work). At 0.16 s per
-period its 10000 periods at tt would cost about 27 core minutes.
+by bench, from the times of its run folders. The whole ``.ci/run`` took
+2923 s. Over the 15 spike-rate runs, about 7800 clock periods, a period cost
+1.28 s of a core with eight runs at a time. The sign-off run's 265 core
+minutes would take more than two hours on two cores, so CI needs eight. The
+run at ss and 30 mV alone took 29.1 minutes of the sign-off run's 34.5, and
+ended 55 s inside the 30-minute limit that sign-off gives a run, so
+``spike_rate`` now has 50 minutes (``minutes = 50`` in
+``signoff/modulator.toml``) and is listed first, so that its long runs start
+first. ``.ci/run`` now runs the tests beside the drawing and extraction,
+which write nothing that the tests read. The ENOB bench is not written yet
+and comes in step 10 of the order of work (Kokif architecture, section
+Order of work). At 1.28 s per period its 20000 periods would cost about
+7 core hours.

@@ -288,13 +288,13 @@ each device on each side for exactly half the time.
      - MST1 to MST4
      - SWT, divider stage 3
      - 800 ns
-   * - NMOS fold, diode and copy devices
-     - MSF1 to MSF4
-     - SWF, divider stage 5
-     - 3.2 us
    * - PMOS mirrors, diode and copy devices
      - MSPA1 to MSPA4, MSPB1 to MSPB4
-     - SWP, divider stage 6
+     - SWP, divider stage 5
+     - 3.2 us
+   * - NMOS fold, diode and copy devices
+     - MSF1 to MSF4
+     - SWF, divider stage 6
      - 6.4 us
 
 The switches are minimum-length devices of 0.5 um by 0.13 um. At the
@@ -344,30 +344,39 @@ between VRST and VTH:
   to -10 pA. The SWP line couples 0.20 fF into PA3, 0.19 fF into D1 and
   0.22 fF into PCAS, and SWPN almost nothing, so its edges kick those nodes
   without the opposite kick that the schematic's paired switches give, and
-  the weak-inversion devices rectify the kicks. The mirrors are therefore
-  exchanged least often, every 6.4 us, and the fold every 3.2 us. These
-  runs were made with copies of the extracted netlist of run "clocked,
-  extracted" edited by hand, and are not committed. A layout that shields
-  the switch lines, or pairs each coupling of SWP with an equal one of SWPN,
-  would let the mirrors be exchanged faster again. It is not drawn yet.
+  the weak-inversion devices rectify the kicks. These runs were made with
+  copies of the extracted netlist of run "clocked, extracted" edited by
+  hand, and are not committed. With the mirrors exchanged every 6.4 us and
+  the fold every 3.2 us, that run gave -109 pA at tt, -158 pA at ss and
+  -89 pA at ff, and its two half rotations differed by about 200 pA.
+- The lowest track of the switch-line channel above the well was SWP's. A
+  VSS track from the guard ring now takes that slot, under all four lines.
+  In Magic's extraction of the OTA alone, each of SWP and SWPN then couples
+  0.007 to 0.013 fF into each mirror node, within 0.003 fF of each other.
+  With the same order, run "clocked, shielded" gave -71, -121 and -51 pA,
+  and the halves agreed within 2 pA. Removing every coupling of the switch
+  lines to the OTA's own nodes moved the ss figure by -17 pA, so what was
+  left came from the exchanges and not from the lines. Holding one group at
+  a time at ss gave -186 pA with the tails held, +49 pA with the fold held
+  and -121 pA with the mirrors held, so the fold's exchanges carried about
+  -170 pA. These runs used copies of the run's deck and netlist, edited by
+  hand and not committed.
 
-With the present order, run "clocked, extracted" gives a clocked average of
--109 pA at tt, -158 pA at ss and -89 pA at ff on the extracted OTA and
-divider without mismatch, against static currents of a few tens of
-picoamperes. Taken at the schematic's Gm, that is about 0.9, 1.5 and 0.6 mV
-at the input, so the offset averaged over time after extraction misses the
-1 mV of the specification's row, although ``ota_offset``, which reads the
-operating points, meets it (section Offset results). The two half rotations
-of that run differ by about 200 pA, because each half starts with one edge
-of SWP and the mirror nodes take microseconds to recover from it. The miss is
-listed in ``signoff/pending`` until the switch lines are shielded.
+The fold is now exchanged least often, every 6.4 us, and the mirrors every
+3.2 us. Run "clocked, final" gives a clocked average of +5.2 pA at tt,
+-36.5 pA at ss and +25.6 pA at ff on the extracted OTA and divider without
+mismatch, against static currents of +3.3, -15.7 and +15.5 pA from
+``signoff sim signoff/modulator.toml ota_offset --samples 0`` at the same
+commit. The differences, +1.9, -20.8 and +10.1 pA, are -0.02, 0.20 and
+-0.07 mV at the input at the extracted Gm. The halves agree within 8 pA.
 
 What is left of these effects is a systematic offset that the operating
 points of ``ota_offset`` cannot see. It is the difference between the
-clocked average and the static current with the same nominal devices. The
-table was measured on the schematic with the earlier order (mirrors every
-400 ns, tails every 800 ns, fold every 6.4 us), and the schematic has not
-been measured again with the present order:
+clocked average and the static current with the same nominal devices. On
+the extracted OTA it is given above. The table below was measured on the
+schematic with an earlier order (mirrors every 400 ns, tails every 800 ns,
+fold every 6.4 us), and the schematic has not been measured again with the
+present order:
 
 .. list-table:: Charge carried by the exchanges (run "clocked", schematic, no mismatch)
    :header-rows: 1
@@ -404,12 +413,13 @@ A firing that ends mid rotation
 
 Within a rotation, the membrane charge runs ahead of or behind its average
 by the running sum of each state's deviation from the mean current. From the
-eight state currents of each of the 40 samples (run "offset"), taken in the
-order in which the divider visits them, the largest peak-to-peak excursion
-over a rotation is 7.6 fC at tt, 6.7 fC at ss and 8.3 fC at ff, and the mean
-over the samples is 2.9 to 3.7 fC. One firing moves Cmem times Vref, about
-404 fC, so a single firing interval can be up to 2.1 % long or short, about
-0.8 % for a typical sample. The long-run rate
+eight state currents of each of the 40 extracted samples of ``ota_offset`` in
+the sign-off run of CI at commit 9240249, taken in the order in which the
+divider visits them, the largest peak-to-peak excursion over a rotation is
+6.8 fC at tt, 5.6 fC at ss and 8.0 fC at ff, and the mean over the samples
+is 2.7 to 3.5 fC. One firing moves Cmem times Vref, about 404 fC, so a
+single firing interval can be up to 2.0 % long or short, about 0.8 % for a
+typical sample. The long-run rate
 carries none of it. ``spike_rate`` has no mismatch, and its state currents
 differ by less than 0.04 pA, so its single interval is not misled. A bench
 that measures one interval with mismatch carries this term, and
@@ -456,13 +466,31 @@ schematic (run "offset") and on sign-off's extraction.
      - -0.33, 0.67
      - -0.07, 0.91
      - -0.40, 0.61
+   * - mean, extracted (mV)
+     - -0.045
+     - 0.129
+     - -0.121
+   * - sigma, extracted (mV)
+     - 0.171
+     - 0.169
+     - 0.172
+   * - mean plus and minus 3 sigma, extracted (mV)
+     - -0.56, 0.47
+     - -0.38, 0.64
+     - -0.64, 0.40
+   * - the same with the extracted exchanges' charge added (mV)
+     - -0.57, 0.45
+     - -0.18, 0.83
+     - -0.71, 0.33
 
-The last row adds the clocked difference of the previous table to every
-sample, which is how the specification's time-averaged figure would read on
-the schematic with the earlier order. The worst, 0.91 mV at ss, is inside
-the 1 mV row. After extraction the clocked difference is several times
-larger, as the section Rotation rate says, and the time-averaged figure
-misses the row.
+The first six rows are on the schematic (runs "offset before" and
+"offset"), and the sixth adds the clocked difference of the previous table
+to every sample,
+which is how the specification's time-averaged figure would read on the
+schematic with the earlier order. The extracted rows are from the sign-off
+run of CI at commit 9240249, and the last adds the differences of run
+"clocked, final" (section Rotation rate), -0.02, 0.20 and -0.07 mV. The
+worst, 0.83 mV at ss, is inside the 1 mV row.
 
 The share of the row left to each source, at ss:
 
@@ -482,8 +510,8 @@ The share of the row left to each source, at ss:
      - 0.15
      - the -15.4 pA of ``ota_offset`` without mismatch
    * - charge carried by the exchanges
-     - 0.24
-     - run "clocked"
+     - 0.20
+     - run "clocked, final", less the static current at ss
 
 The two 3-sigma terms add in quadrature to the measured 0.49 mV.
 
@@ -501,8 +529,10 @@ cascode and the mirror device no longer share diffusion. The four switches
 of each group are one chain, drawn alike. SWT and SWTN leave the cell at the
 left edge through the bottom channel, and SWP, SWPN, SWF and SWFN through a
 channel above the well, so that no switch line runs beside D1, D2, FOLD,
-VOUT, PCAS or NCAS. The OTA grew from 104.7 um by 54.0 um to 104.7 um by
-92.1 um with the rotation and the larger input pair.
+VOUT, PCAS or NCAS. A VSS track lies under SWT and SWTN, between them and
+IBIAS, and another under the four lines above the well. The OTA grew from
+104.7 um by 54.0 um to 104.7 um by 92.5 um with the rotation and the larger
+input pair.
 
 Known limits
 ------------
@@ -552,6 +582,12 @@ project's root, and the view.
      - schematic
    * - clocked, extracted
      - ``signoff sim signoff/modulator-study.toml ota_offset_clocked --samples 0`` at commit 145ccba
+     - sign-off's Magic extraction of the OTA and the divider
+   * - clocked, shielded
+     - the same, on the layout of commit e8ac481
+     - sign-off's Magic extraction of the OTA and the divider
+   * - clocked, final
+     - the same, at commit 9240249
      - sign-off's Magic extraction of the OTA and the divider
    * - sign-off
      - ``signoff run signoff/modulator.toml -j 3``, its ``ota_dc`` runs and area

@@ -13,7 +13,7 @@ The same `blocks/NAME/sizing.toml` feeds the schematic (`kokif render`) and the 
 | `make test` | runs the pytest suite |
 | `make test-slow` | runs the tests of more than ten minutes, which CI leaves out (the OTA offset held against the spike rate, about 20 minutes) |
 
-They create the virtual environments on first use: `.venv` (Python 3.11, kokif, Optuna and pytest) and `.venv-pex` (Python 3.12, klayout-pex). `.ci/run` calls `make test` and then builds and signs off as `make check` does, with a hard limit of 60 minutes.
+They create the virtual environments on first use: `.venv` (Python 3.11, kokif, Optuna and pytest) and `.venv-pex` (Python 3.12, klayout-pex). `.ci/run` calls `make test` beside the drawing and extraction and then signs off as `make check` does, with a hard limit of 60 minutes.
 
 Other targets that you can use while working:
 
