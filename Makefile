@@ -59,7 +59,7 @@ test-layout: $(PYTEST) netlists
 test-benches: $(PYTEST) netlists
 	$(PYTEST) -v -p no:cacheprovider -m "not slow" tests --ignore=tests/test_layout.py
 
-# The tests of more than ten minutes, which CI leaves out; signoff/pending names them under unbuilt:study:ota_mismatch
+# The slow tests, which CI leaves out; signoff/pending names them under unbuilt:study:ota_mismatch
 test-slow: $(PYTEST) netlists
 	$(PYTEST) -v -s -p no:cacheprovider -m slow tests
 

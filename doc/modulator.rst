@@ -113,7 +113,12 @@ not been recorded. Each of its 16 runs takes 20 to 30 minutes of a core, and
 the row ``unbuilt:study:ota_mismatch`` stays in ``signoff/pending`` until it
 is. The cross-check of ``tests/test_offset_cross_check.py`` (one seed, the
 rotation held in one state, on the schematic) runs outside CI as ``make
-test-slow``.
+test-slow``. In its run at commit 91a9301 with the test's present form, state 5
+of seed 8 held 643.6 pA, -5.65 mV at the input, so the rate at 30 mV should
+move by 18.84 %. It moved by 21.00 %, because the same seed's comparator
+offset fired that run 1.07 mV below VTH. That comparison fails and stays in
+as a listed miss. Referred to each run's own firing level, the rate moved by
+18.91 %.
 
 Sign-off
 --------

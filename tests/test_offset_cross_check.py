@@ -97,19 +97,20 @@ def run(label, deck, folder, wanted):
     return values
 
 
-@pytest.mark.sim
-@pytest.mark.slow
-def test_state_offset_moves_spike_rate(tmp_path):
-    held_figures = ["error_pct", "gm_ns", "cmem_pf", "zero_pa", "rotation_low", "rotation_high"]
+@pytest.fixture(scope="module")
+def held_runs(tmp_path_factory):
+    """The offset bench and the two held spike-rate decks of SEED and STATE, run once for the module."""
+    folder = tmp_path_factory.mktemp("held")
+    held_figures = ["error_pct", "gm_ns", "cmem_pf", "zero_pa", "threshold_shift_mv", "rotation_low", "rotation_high"]
     offset_figures = [f"state_pa_{state}" for state in range(8)] + ["gm_ns", "rotation_errors"]
 
     # Run the offset bench and both held spike-rate decks, two at a time
     with ThreadPoolExecutor(max_workers=2) as pool:
-        offset = pool.submit(run, f"ota_offset seed {SEED}", bench("ota_offset", SEED), tmp_path / "offset", offset_figures)
-        mismatch = pool.submit(run, f"spike_rate seed {SEED} state {STATE}", held_deck(SEED, STATE, tmp_path / "mismatch"),
-                               tmp_path / "mismatch", held_figures)
-        nominal = pool.submit(run, f"spike_rate nominal state {STATE}", held_deck(0, STATE, tmp_path / "nominal"),
-                              tmp_path / "nominal", held_figures)
+        offset = pool.submit(run, f"ota_offset seed {SEED}", bench("ota_offset", SEED), folder / "offset", offset_figures)
+        mismatch = pool.submit(run, f"spike_rate seed {SEED} state {STATE}", held_deck(SEED, STATE, folder / "mismatch"),
+                               folder / "mismatch", held_figures)
+        nominal = pool.submit(run, f"spike_rate nominal state {STATE}", held_deck(0, STATE, folder / "nominal"),
+                              folder / "nominal", held_figures)
         offset, mismatch, nominal = offset.result(), mismatch.result(), nominal.result()
 
     # Take the state offset from the offset bench
@@ -124,6 +125,7 @@ def test_state_offset_moves_spike_rate(tmp_path):
     for label, figures in [("seed", mismatch), ("nominal", nominal)]:
         print(f"spike_rate {label}: error_pct = {figures['error_pct'][0]:.3f}, gm_ns = {figures['gm_ns'][0]:.2f}, "
               f"cmem_pf = {figures['cmem_pf'][0]:.3f}, zero_pa = {figures['zero_pa'][0]:.1f}, "
+              f"threshold_shift_mv = {figures['threshold_shift_mv'][0]:.3f}, "
               f"rotation read = {figures['rotation_low'] + figures['rotation_high']}")
         assert len(figures["rotation_low"]) == 4, "the test expects four analyses in benches/spike_rate.sp"
         assert set(figures["rotation_low"] + figures["rotation_high"]) == {STATE}, f"the {label} run left state {STATE}"
@@ -133,9 +135,36 @@ def test_state_offset_moves_spike_rate(tmp_path):
     zero_pa = mismatch["zero_pa"][0]
     print(f"zero-input current in state {STATE}: {zero_pa:.1f} pA held, {state_pa:.1f} pA in ota_offset")
     assert abs(zero_pa - state_pa) <= 0.01 * abs(state_pa) + 2, "the two decks do not draw the same OTA mismatch"
+    return vos_mv, mismatch, nominal
+
+
+@pytest.mark.sim
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, reason="miss:offset_cross_check_raw in signoff/pending: the seed's comparator offset "
+                                       "moves the firing threshold as well")
+def test_state_offset_moves_spike_rate(held_runs):
+    vos_mv, mismatch, nominal = held_runs
 
     # Compare the rate error with the state offset
     difference = mismatch["error_pct"][0] - nominal["error_pct"][0]
     expected = 100 * (-vos_mv * 1e-3 / VIN)
     print(f"error_pct difference {difference:.3f} %, expected {expected:.3f} %")
+    assert abs(difference - expected) <= 0.1 * abs(expected)
+
+
+@pytest.mark.sim
+@pytest.mark.slow
+def test_state_offset_moves_spike_rate_at_the_firing_level(held_runs):
+    vos_mv, mismatch, nominal = held_runs
+
+    # Refer each rate to the level at which its run fired. The seed draws the comparator's devices
+    # too, and its offset moves that level, so each run's error is scaled by (Vref + shift) / Vref.
+    vref_mv = 65.0
+    corrected = []
+    for figures in (mismatch, nominal):
+        level = (vref_mv + figures["threshold_shift_mv"][0]) / vref_mv
+        corrected.append(100 * ((1 + figures["error_pct"][0] / 100) * level - 1))
+    difference = corrected[0] - corrected[1]
+    expected = 100 * (-vos_mv * 1e-3 / VIN)
+    print(f"error_pct difference at the firing level {difference:.3f} %, expected {expected:.3f} %")
     assert abs(difference - expected) <= 0.1 * abs(expected)

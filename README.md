@@ -11,7 +11,7 @@ The same `blocks/NAME/sizing.toml` feeds the schematic (`kokif render`) and the 
 | `make size` | sizes the modulator with an Optuna study over tt, ss and ff and writes `report.md`, `report.json` and the best feasible `sizing.toml` in `build/kokif/size/modulator/` |
 | `make check` | builds every netlist and layout from source, extracts it with klayout-pex, runs the tests and runs `signoff run signoff/modulator.toml` whole |
 | `make test` | runs the pytest suite |
-| `make test-slow` | runs the tests of more than ten minutes, which CI leaves out (the OTA offset held against the spike rate, about 20 minutes) |
+| `make test-slow` | runs the slow tests, which CI leaves out (the OTA offset held against the spike rate, about 5 minutes on two cores) |
 
 They create the virtual environments on first use: `.venv` (Python 3.11, kokif, Optuna and pytest) and `.venv-pex` (Python 3.12, klayout-pex). `.ci/run` calls `make test` beside the drawing and extraction and then signs off as `make check` does, with a hard limit of 60 minutes.
 
