@@ -113,7 +113,7 @@ not been recorded. Each of its 16 runs takes 20 to 30 minutes of a core, and
 the row ``unbuilt:study:ota_mismatch`` stays in ``signoff/pending`` until it
 is. The cross-check of ``tests/test_offset_cross_check.py`` (one seed, the
 rotation held in one state, on the schematic) runs outside CI as ``make
-test-slow``. In its run at commit 91a9301 with the test's present form, state 5
+test-slow``. In its run on the design of commit 91a9301, state 5
 of seed 8 held 643.6 pA, -5.65 mV at the input, so the rate at 30 mV should
 move by 18.84 %. It moved by 21.00 %, because the same seed's comparator
 offset fired that run 1.07 mV below VTH. That comparison fails and stays in
@@ -346,9 +346,13 @@ minutes would take more than two hours on two cores, so CI needs eight. The
 run at ss and 30 mV alone took 29.1 minutes of the sign-off run's 34.5, and
 ended 55 s inside the 30-minute limit that sign-off gives a run, so
 ``spike_rate`` now has 50 minutes (``minutes = 50`` in
-``signoff/modulator.toml``) and is listed first, so that its long runs start
-first. ``.ci/run`` now runs the tests beside the drawing and extraction,
-which write nothing that the tests read. The ENOB bench is not written yet
+``signoff/modulator.toml``). Sign-off starts its runs after those of
+``ota_dc`` and ``ota_offset``, about five minutes into the sign-off run,
+whatever the order of the benches in the configuration. ``.ci/run`` now
+runs the tests beside the drawing and extraction, which write nothing that
+the tests read. The clean-clone CI run at commit 91a9301, with both
+changes, ended with SIGNOFF PASS in 2613 s, and its run at ss and 30 mV took
+27.1 minutes. The ENOB bench is not written yet
 and comes in step 10 of the order of work (Kokif architecture, section
 Order of work). At 1.28 s per period its 20000 periods would cost about
 7 core hours.
