@@ -108,10 +108,41 @@ term as well as the offset.
 The study is the row ``spike_rate_mismatch`` of
 ``signoff/modulator-study.toml``: ``spike_rate`` at 30 mV on 8 fixed seeds
 at tt and ss on the extracted modulator, run with ``signoff sim
-signoff/modulator-study.toml spike_rate --corner tt,ss --at vin=30m``. It has
-not been recorded. Each of its 16 runs takes 20 to 30 minutes of a core, and
-the row ``unbuilt:study:ota_mismatch`` stays in ``signoff/pending`` until it
-is. The cross-check of ``tests/test_offset_cross_check.py`` (one seed, the
+signoff/modulator-study.toml spike_rate --corner tt,ss --at vin=30m``. It was
+run once at commit 17881be, with ``--samples 8 -j 9 --out
+build/study-mismatch`` (run "mismatch study"), in about 70 minutes on eight
+cores. Fifteen of its 16 runs gave a figure:
+
+.. list-table:: Spike rate at 30 mV over mismatch (run "mismatch study")
+   :header-rows: 1
+
+   * - Corner
+     - Error, 8 seeds (%)
+     - Threshold shift (mV)
+     - Error at the run's firing level (%)
+   * - tt
+     - -2.11 to 6.11
+     - -3.71 to 1.58
+     - 0.06 to 3.87
+   * - ss, 7 seeds
+     - -5.03 to 3.21
+     - -4.04 to 1.77
+     - -3.21 to -0.12
+
+Without mismatch the same runs gave 1.33 % at tt and -1.60 % at ss. Three
+of the 15 figures are outside 5 % (6.11 % and 5.42 % at tt, -5.03 % at ss),
+and in each of them the seed's comparator offset moved the firing level by
+1.8 to 3.7 mV, 2.7 to 5.7 % of Vref. Referred to each run's own firing
+level, every figure is within 3.9 %, which the OTA's offset and the single
+interval's share of the rotation ripple account for. The comparator's
+offset rows allow 4 mV of sigma, and every millivolt of it moves the rate by
+1.5 % at any input, so over mismatch the comparator and not the OTA sets
+the spread of the rate. The specification's spike-rate row is judged
+without mismatch and is met. The run of seed 6 at ss stopped at 18.5 us
+with ngspice's "timestep too small" on node IBIAS, the stall that the
+options of ``signoff/modulator.toml`` were chosen against. It has not been
+run again, and whether the firing period's trtol of 20 has a part in it is
+not known. The cross-check of ``tests/test_offset_cross_check.py`` (one seed, the
 rotation held in one state, on the schematic) runs outside CI as ``make
 test-slow``. In its run on the design of commit 91a9301, state 5
 of seed 8 held 643.6 pA, -5.65 mV at the input, so the rate at 30 mV should
