@@ -57,6 +57,14 @@ def middle(span):
     return snap(sum(span) / 2)
 
 
+def shield(channel, slot, right):
+    """A VSS track from the guard ring's left side in one slot of a channel, out to x = right."""
+    name, y = f"{channel}_shield", router.slots[channel][slot]
+    router.channel(name, y, y)
+    router.pin("VSS", name, snap(ring.left + TAP / 2), y)
+    router.extend(name, "VSS", right)
+
+
 def switches(kind, device, x, y, side):
     """Four switches in one chain, strips X1 Y1 X3 Y3 X1 and gates a b a b, each gate contacted on its own."""
     chain = sg13.Chain(drawing, kind, device[0], [device[1]] * 4, x, y)
@@ -290,9 +298,7 @@ router.pin("VSS", "C0", tails.terminals[1], *tails.span())
 router.fix("C0", "IBIAS", 0)
 router.fix("C0", "SWT", 2)
 router.fix("C0", "SWTN", 3)
-router.channel("C0_shield", router.slots["C0"][1], router.slots["C0"][1])
-router.pin("VSS", "C0_shield", snap(ring.left + TAP / 2), router.slots["C0"][1])
-router.extend("C0_shield", "VSS", snap(tail_switches.right + 0.5))
+shield("C0", 1, snap(tail_switches.right + 0.5))
 
 # Route C1: drains of row A, ends and gates of row B
 router.channel("C1", row_a_top + 0.4, y_b - 0.75)
@@ -362,9 +368,7 @@ for net in ("SWP", "SWPN", "SWF", "SWFN"):
 # offset in the clocked average. A VSS track from the ring now takes the lowest slot, under all four switch lines.
 for slot, net in enumerate(("SWP", "SWPN", "SWFN", "SWF"), start=1):
     router.fix("CT", net, slot)
-router.channel("CT_shield", router.slots["CT"][0], router.slots["CT"][0])
-router.pin("VSS", "CT_shield", snap(ring.left + TAP / 2), router.slots["CT"][0])
-router.extend("CT_shield", "VSS", max(contact[0] for contact in fold_gates) + 0.5)
+shield("CT", 0, max(contact[0] for contact in fold_gates) + 0.5)
 
 # Join the channels
 for index, net in enumerate(trunks):
