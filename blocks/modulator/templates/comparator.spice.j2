@@ -3,8 +3,14 @@
 * Preamplifier and StrongARM latch
 * {{ generated }}
 .subckt comparator VDDD VSS INP INN CLK OUTP OUTN NBIAS
-* preamplifier, biased from the OTA reference
-{{ mos("MT", "TAIL", "NBIAS", "VSS", "VSS", d.pre_tail) -}}
+* the OTA reference, decoupled, and the comparator's own bias branch copied from it
+{{ mos("MBC", "VSS", "NBIAS", "VSS", "VSS", d.bias_decap) -}}
+{{ mos("MBR", "PB", "NBIAS", "VSS", "VSS", d.bias_reference) -}}
+{{ mos("MBP1", "PB", "PB", "VDDD", "VDDD", d.bias_pdiode) -}}
+{{ mos("MBP2", "CB", "PB", "VDDD", "VDDD", d.bias_pcopy) -}}
+{{ mos("MBN", "CB", "CB", "VSS", "VSS", d.bias_ndiode) -}}
+* preamplifier
+{{ mos("MT", "TAIL", "CB", "VSS", "VSS", d.pre_tail) -}}
 {{ mos("M1", "PN", "INP", "TAIL", "VSS", d.pre_input) -}}
 {{ mos("M2", "PP", "INN", "TAIL", "VSS", d.pre_input) -}}
 {{ mos("ML1", "PN", "PN", "VDDD", "VDDD", d.pre_diode) -}}

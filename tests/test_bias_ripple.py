@@ -1,0 +1,169 @@
+"""Bias reference ripple"""
+
+import concurrent.futures
+from pathlib import Path
+
+import pytest
+
+from kokif import ngspice, pdk, spec
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+LIMITS = spec.load(ROOT / "signoff" / "modulator.limits.toml")
+BENCH = (ROOT / "benches" / "bias_ripple.sp").read_text()
+STUB_CELL = (CASES / "bias_ripple_stub.spice").read_text()
+FIGURES = ["ripple_uv", "peak_uv", "tail_ripple_pct", "tail_peak_pct", "spike_at_op"]
+
+# 5 uV moves the tails by about 0.013 % at tt (0.011 % at ss, 0.015 % at ff). That is a fifth of the 26 uV
+# that the comparator's tail put on the reference at tt while biased from it, so a clock path back fails here.
+BOUND_UV = 5
+
+# Half clock periods that the bench averages over, from 1.05 us on
+FIRST_EDGE = 1.05e-6
+HALF_PERIOD = 50e-9
+
+# The stand-in's reference level, 25 nA into 16 MOhm, and its spike, whose area is 5 ps times its height
+STUB_LEVEL = 0.4
+SPIKE_VOLTS = 5e-3
+SPIKE_SECONDS = 5e-12
+
+# A reported swing may be off by the stand-in's 1 ps edges, a few nanovolts in a window's average
+TOLERANCE_UV = 0.02
+
+
+def within_bound(values):
+    return values["ripple_uv"][0] <= BOUND_UV
+
+
+def edge(half):
+    return FIRST_EDGE + half * HALF_PERIOD
+
+
+def corner_deck(corner):
+    text = BENCH.replace(".include ../cells/", f".include {ROOT}/cells/")
+    title, rest = text.split("\n", 1)
+    return f"{title}\n{pdk.header(corner)}{rest}"
+
+
+def stub_deck(first=(edge(10), 0), second=(edge(108), 0), spike=(edge(116) + 20e-9, 0)):
+    """The bench on the stand-in, with (time, volts) of its two steps and its spike."""
+    # Keep the PWL's times increasing, because ngspice only warns of a time that goes back
+    assert first[0] + HALF_PERIOD < second[0] and second[0] + HALF_PERIOD < spike[0]
+
+    title, rest = BENCH.split("\n", 1)
+    lines = rest.splitlines(keepends=True)
+    includes = [line for line in lines if line.startswith(".include ../cells/")]
+    assert len(includes) == 8 and lines[:8] == includes, "the bench's cell includes are not its first lines"
+    points = {"first": first, "second": second, "spike": spike}
+    values = " ".join(f"stub_{name}={time:.12g} stub_{name}_v={volts:.9g}" for name, (time, volts) in points.items())
+    header = pdk.header(LIMITS.corner("tt"))
+    return f"{title}\n{header}.param {values}\n{STUB_CELL}{''.join(lines[8:])}"
+
+
+def edited(text, old, new):
+    assert text.count(old) == 1, f"the deck holds {text.count(old)} of {old!r}"
+    return text.replace(old, new)
+
+
+def run(text, folder):
+    values = ngspice.run(text, folder, FIGURES)
+    print(f"{folder.name}: ripple {values['ripple_uv'][0]:.3f} uV, peak {values['peak_uv'][0]:.3f} uV, "
+          f"tails {values['tail_ripple_pct'][0]:.5f} % and {values['tail_peak_pct'][0]:.5f} % at peak, "
+          f"spike at op {values['spike_at_op'][0]:.3g} V")
+    return values
+
+
+# Modulator at the corners
+@pytest.mark.sim
+@pytest.mark.parametrize("corner", LIMITS.corners, ids=lambda corner: corner.name)
+def test_reference_ripple_within_bound(corner, tmp_path):
+    values = run(corner_deck(corner), tmp_path / corner.name)
+    print(f"{corner.name}: {values['tail_ripple_pct'][0] / values['ripple_uv'][0]:.5f} % of tail current per uV")
+    assert within_bound(values), f"ripple_uv {values['ripple_uv'][0]:.3f} at {corner.name} is past {BOUND_UV} uV"
+
+
+# Stand-in runs, shared by the tests below
+def step_decks():
+    inside, past = 0.95 * BOUND_UV * 1e-6, 1.05 * BOUND_UV * 1e-6
+    high, low = 4e-6, -2e-6
+    return {
+        "inside": stub_deck(first=(edge(37), inside)),
+        "past": stub_deck(first=(edge(37), past)),
+        "high_first": stub_deck(first=(edge(11), high), second=(edge(104), low)),
+        "low_first": stub_deck(first=(edge(11), low), second=(edge(104), high)),
+        # End the early step's fall at 1.05 us, where the first window opens
+        "before_window": stub_deck(first=(edge(-1) - 1e-12, 10 * BOUND_UV * 1e-6)),
+        "spike": stub_deck(spike=(edge(116) + 20e-9, SPIKE_VOLTS)),
+    }
+
+
+def broken_decks():
+    plain = stub_deck(first=(edge(37), 1e-6))
+    return {
+        "no_ripple_printed": edited(plain, "print ripple_uv\n", ""),
+        "garbled_ripple": edited(plain, "print ripple_uv\n", 'echo "ripple_uv = garbled"\n'),
+    }
+
+
+@pytest.fixture(scope="module")
+def stub_runs(tmp_path_factory):
+    """Future of each stand-in run, run two at a time, which holds its figures or its RunError."""
+    folder = tmp_path_factory.mktemp("bias_ripple_stub")
+    decks = {**step_decks(), **broken_decks()}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(run, text, folder / name) for name, text in decks.items()}
+    for name, future in futures.items():
+        if future.exception():
+            print(f"{name}: {future.exception()}")
+    return futures
+
+
+# Level steps
+@pytest.mark.sim
+def test_step_just_inside_the_bound_passes(stub_runs):
+    values = stub_runs["inside"].result()
+    assert values["ripple_uv"][0] == pytest.approx(0.95 * BOUND_UV, abs=TOLERANCE_UV)
+    share = 100 * (1.01 ** (0.95 * BOUND_UV * 1e-6 / (0.01 * STUB_LEVEL)) - 1)
+    assert values["tail_ripple_pct"][0] == pytest.approx(share, rel=0.03)
+    assert values["spike_at_op"][0] == pytest.approx(0, abs=1e-6)
+    assert within_bound(values)
+
+
+@pytest.mark.sim
+def test_step_just_past_the_bound_fails(stub_runs):
+    values = stub_runs["past"].result()
+    assert values["ripple_uv"][0] == pytest.approx(1.05 * BOUND_UV, abs=TOLERANCE_UV)
+    assert not within_bound(values)
+
+
+@pytest.mark.sim
+@pytest.mark.parametrize("name", ["high_first", "low_first"])
+def test_ripple_is_high_minus_low_in_either_order(stub_runs, name):
+    values = stub_runs[name].result()
+    assert values["ripple_uv"][0] == pytest.approx(6.0, abs=TOLERANCE_UV)
+    assert values["peak_uv"][0] == pytest.approx(4.0, abs=TOLERANCE_UV)
+
+
+@pytest.mark.sim
+def test_step_before_the_window_is_not_counted(stub_runs):
+    values = stub_runs["before_window"].result()
+    assert values["ripple_uv"][0] == pytest.approx(0, abs=TOLERANCE_UV)
+    assert values["peak_uv"][0] == pytest.approx(0, abs=TOLERANCE_UV)
+
+
+# Glitches
+@pytest.mark.sim
+def test_spike_raises_the_peak_only(stub_runs):
+    values = stub_runs["spike"].result()
+    assert values["peak_uv"][0] == pytest.approx(1e6 * SPIKE_VOLTS, rel=0.02)
+    assert values["ripple_uv"][0] == pytest.approx(1e6 * SPIKE_VOLTS * SPIKE_SECONDS / HALF_PERIOD, abs=TOLERANCE_UV)
+    assert within_bound(values)
+
+
+# Missing and garbled figures
+@pytest.mark.sim
+@pytest.mark.parametrize("name, message", [("no_ripple_printed", "no value printed for ripple_uv"),
+                                           ("garbled_ripple", "does not hold a number for ripple_uv")])
+def test_broken_figure_raises(stub_runs, name, message):
+    with pytest.raises(ngspice.RunError, match=message):
+        stub_runs[name].result()
