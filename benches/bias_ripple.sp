@@ -34,8 +34,8 @@ set num_threads=1
 let slope = 0
 let diode = 0
 let peak = 0
-let highest = 0
-let lowest = 0
+let ripple = 0
+let rotation = 0
 
 * slope of the reference's diode, which turns a swing into a share of the tail current
 op
@@ -49,24 +49,44 @@ tran 0.1n 7.1u 0 1n
 let spike_at_op = v(spike)[0]
 print spike_at_op
 
-* Reference level averaged over each half clock period, the part of a kick that moves tail
-* charge, and the peak swing within a period, which adds the sub-nanosecond glitches. Both are
-* taken from the level less the operating point, because meas keeps seven digits.
+* Reference level, less the operating point because meas keeps seven digits, averaged over each
+* half clock period from 1.05 us. The clock's ripple is each half's distance from the mean of its
+* neighbours, which a square wave at the clock rate shows in full and a slow drift not at all. The
+* tail rotation exchanges at the falling edges at multiples of 0.8 us (the halves 11 + 16 k), so the
+* halves beside those edges are left to the rotation step, the change of the period average across
+* the edge.
 let swing = v(ibias) - diode
+let before_1 = 0
+let before_2 = 0
+let before_3 = 0
 let half = 0
 while half < 120
   let edge = 1.05u + half * 50n
   let stop = edge + 50n
   meas tran level avg swing from=$&edge to=$&stop
-  if half = 0
-    let highest = level
-    let lowest = level
+  let middle = half - 1
+  let phase = middle % 16
+  let counted = 1
+  if middle < 1
+    let counted = 0
   end
-  if level > highest
-    let highest = level
+  if phase = 10
+    let counted = 0
   end
-  if level < lowest
-    let lowest = level
+  if phase = 11
+    let counted = 0
+  end
+  if counted = 1
+    let distance = abs(before_1 - 0.5 * (before_2 + level))
+    if distance > ripple
+      let ripple = distance
+    end
+  end
+  if half % 16 = 12
+    let step = abs(level + before_1 - before_2 - before_3) / 2
+    if step > rotation
+      let rotation = step
+    end
   end
   if half % 2 = 0
     let stop = edge + 100n
@@ -76,14 +96,21 @@ while half < 120
       let peak = high - low
     end
   end
+  let before_3 = before_2
+  let before_2 = before_1
+  let before_1 = level
   let half = half + 1
 end
-let ripple_uv = 1e6 * (highest - lowest)
+let ripple_uv = 1e6 * ripple
 print ripple_uv
+let rotation_step_uv = 1e6 * rotation
+print rotation_step_uv
 let peak_uv = 1e6 * peak
 print peak_uv
-let tail_ripple_pct = 100 * (exp(slope * (highest - lowest)) - 1)
+let tail_ripple_pct = 100 * (exp(slope * ripple) - 1)
 print tail_ripple_pct
+let tail_step_pct = 100 * (exp(slope * rotation) - 1)
+print tail_step_pct
 let tail_peak_pct = 100 * (exp(slope * peak) - 1)
 print tail_peak_pct
 .endc

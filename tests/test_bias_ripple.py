@@ -12,15 +12,17 @@ CASES = ROOT / "tests" / "cases"
 LIMITS = spec.load(ROOT / "signoff" / "modulator.limits.toml")
 BENCH = (ROOT / "benches" / "bias_ripple.sp").read_text()
 STUB_CELL = (CASES / "bias_ripple_stub.spice").read_text()
-FIGURES = ["ripple_uv", "peak_uv", "tail_ripple_pct", "tail_peak_pct", "spike_at_op"]
+FIGURES = ["ripple_uv", "rotation_step_uv", "peak_uv", "tail_ripple_pct", "tail_step_pct", "tail_peak_pct", "spike_at_op"]
 
 # 5 uV moves the tails by about 0.013 % at tt (0.011 % at ss, 0.015 % at ff). That is a fifth of the 26 uV
 # that the comparator's tail put on the reference at tt while biased from it, so a clock path back fails here.
 BOUND_UV = 5
 
-# Half clock periods that the bench averages over, from 1.05 us on
+# Half clock periods that the bench averages over, from 1.05 us on, and the first that starts at a
+# rotation edge, one every 16 halves
 FIRST_EDGE = 1.05e-6
 HALF_PERIOD = 50e-9
+ROTATION_HALF = 11
 
 # The stand-in's reference level, 25 nA into 16 MOhm, and its spike, whose area is 5 ps times its height
 STUB_LEVEL = 0.4
@@ -45,16 +47,16 @@ def corner_deck(corner):
     return f"{title}\n{pdk.header(corner)}{rest}"
 
 
-def stub_deck(first=(edge(10), 0), second=(edge(108), 0), spike=(edge(116) + 20e-9, 0)):
-    """The bench on the stand-in, with (time, volts) of its two steps and its spike."""
+def stub_deck(first=(edge(10), 0), second=(edge(100), 0), shift=(edge(107), 0), spike=(edge(116) + 20e-9, 0)):
+    """The bench on the stand-in, with (time, volts) of its two steps, its lasting shift and its spike."""
     # Keep the PWL's times increasing, because ngspice only warns of a time that goes back
-    assert first[0] + HALF_PERIOD < second[0] and second[0] + HALF_PERIOD < spike[0]
+    assert first[0] + HALF_PERIOD < second[0] and second[0] + HALF_PERIOD < shift[0] < spike[0]
 
     title, rest = BENCH.split("\n", 1)
     lines = rest.splitlines(keepends=True)
     includes = [line for line in lines if line.startswith(".include ../cells/")]
     assert len(includes) == 8 and lines[:8] == includes, "the bench's cell includes are not its first lines"
-    points = {"first": first, "second": second, "spike": spike}
+    points = {"first": first, "second": second, "shift": shift, "spike": spike}
     values = " ".join(f"stub_{name}={time:.12g} stub_{name}_v={volts:.9g}" for name, (time, volts) in points.items())
     header = pdk.header(LIMITS.corner("tt"))
     return f"{title}\n{header}.param {values}\n{STUB_CELL}{''.join(lines[8:])}"
@@ -67,7 +69,8 @@ def edited(text, old, new):
 
 def run(text, folder):
     values = ngspice.run(text, folder, FIGURES)
-    print(f"{folder.name}: ripple {values['ripple_uv'][0]:.3f} uV, peak {values['peak_uv'][0]:.3f} uV, "
+    print(f"{folder.name}: ripple {values['ripple_uv'][0]:.3f} uV, rotation step {values['rotation_step_uv'][0]:.3f} uV, "
+          f"peak {values['peak_uv'][0]:.3f} uV, "
           f"tails {values['tail_ripple_pct'][0]:.5f} % and {values['tail_peak_pct'][0]:.5f} % at peak, "
           f"spike at op {values['spike_at_op'][0]:.3g} V")
     return values
@@ -85,12 +88,15 @@ def test_reference_ripple_within_bound(corner, tmp_path):
 # Stand-in runs, shared by the tests below
 def step_decks():
     inside, past = 0.95 * BOUND_UV * 1e-6, 1.05 * BOUND_UV * 1e-6
-    high, low = 4e-6, -2e-6
+    larger, smaller = 4e-6, 2.5e-6
+    shift = 30e-6
     return {
         "inside": stub_deck(first=(edge(37), inside)),
         "past": stub_deck(first=(edge(37), past)),
-        "high_first": stub_deck(first=(edge(11), high), second=(edge(104), low)),
-        "low_first": stub_deck(first=(edge(11), low), second=(edge(104), high)),
+        "larger_first": stub_deck(first=(edge(20), larger), second=(edge(100), smaller)),
+        "smaller_first": stub_deck(first=(edge(20), smaller), second=(edge(100), larger)),
+        "shift_at_rotation": stub_deck(shift=(edge(ROTATION_HALF + 6 * 16), shift)),
+        "shift_at_clock_edge": stub_deck(shift=(edge(ROTATION_HALF + 6 * 16 - 4), shift)),
         # End the early step's fall at 1.05 us, where the first window opens
         "before_window": stub_deck(first=(edge(-1) - 1e-12, 10 * BOUND_UV * 1e-6)),
         "spike": stub_deck(spike=(edge(116) + 20e-9, SPIKE_VOLTS)),
@@ -137,11 +143,27 @@ def test_step_just_past_the_bound_fails(stub_runs):
 
 
 @pytest.mark.sim
-@pytest.mark.parametrize("name", ["high_first", "low_first"])
-def test_ripple_is_high_minus_low_in_either_order(stub_runs, name):
+@pytest.mark.parametrize("name", ["larger_first", "smaller_first"])
+def test_ripple_is_the_larger_step_in_either_order(stub_runs, name):
     values = stub_runs[name].result()
-    assert values["ripple_uv"][0] == pytest.approx(6.0, abs=TOLERANCE_UV)
+    assert values["ripple_uv"][0] == pytest.approx(4.0, abs=TOLERANCE_UV)
     assert values["peak_uv"][0] == pytest.approx(4.0, abs=TOLERANCE_UV)
+
+
+# Lasting shifts
+@pytest.mark.sim
+def test_shift_at_a_rotation_edge_is_a_rotation_step(stub_runs):
+    values = stub_runs["shift_at_rotation"].result()
+    assert values["rotation_step_uv"][0] == pytest.approx(30.0, abs=TOLERANCE_UV)
+    assert values["ripple_uv"][0] == pytest.approx(0, abs=TOLERANCE_UV)
+
+
+@pytest.mark.sim
+def test_shift_at_another_edge_is_clock_ripple(stub_runs):
+    values = stub_runs["shift_at_clock_edge"].result()
+    assert values["ripple_uv"][0] == pytest.approx(15.0, abs=TOLERANCE_UV)
+    assert values["rotation_step_uv"][0] == pytest.approx(0, abs=TOLERANCE_UV)
+    assert not within_bound(values)
 
 
 @pytest.mark.sim
