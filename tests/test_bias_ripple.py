@@ -14,8 +14,9 @@ BENCH = (ROOT / "benches" / "bias_ripple.sp").read_text()
 STUB_CELL = (CASES / "bias_ripple_stub.spice").read_text()
 FIGURES = ["ripple_uv", "rotation_step_uv", "peak_uv", "tail_ripple_pct", "tail_step_pct", "tail_peak_pct", "spike_at_op"]
 
-# 5 uV moves the tails by about 0.013 % at tt (0.011 % at ss, 0.015 % at ff). That is a fifth of the 26 uV
-# that the comparator's tail put on the reference at tt while biased from it, so a clock path back fails here.
+# 5 uV moves the tails by about 0.013 % at tt (0.011 % at ss, 0.015 % at ff). While the comparator's tail hung
+# on this node, the schematic showed 5.0, 7.7 and 4.2 uV at tt, ss and ff, and the extracted modulator 64 to 66 uV,
+# so a clock path back to the reference fails here.
 BOUND_UV = 5
 
 # Half clock periods that the bench averages over, from 1.05 us on, and the first that starts at a
