@@ -44,8 +44,26 @@ BIAS_TAP_GAP = 0.35
 PIN_REACH = 3.5
 # Clearance of a Metal2 column from another one's via pads
 COLUMN_CLEARANCE = 0.6
+# GatPoly spacing between the upper dummies' gates and the MBR bar (Gat.b)
+POLY_SPACE = 0.18
+# MBC's Metal5 plate reaches this far past the MIM (MIM.c) and stops this far inside the cell
+PLATE_MARGIN = 0.6
+PLATE_INSET = 0.4
+# Half the TopMetal1 pad of the NBIAS stack, the reach of its TopMetal1 into the plate's as cmem.py draws it, and
+# half its Metal3 and Metal4 pads
+TOP_PAD = 0.82
+TOP_OVERLAP = 2.5
+LOW_PAD = 0.3
+# Metal5 clearance of the plate from the NBIAS stack
+PLATE_CLEARANCE = 0.5
+# Distance of that stack past PIN_REACH, which keeps its Metal4 pad clear of the modulator's IBIAS riser
+STACK_CLEARANCE = 1.0
+# Bottom plate ties on the ring's top side, left of the Metal4 risers that the modulator runs over the right side
+PLATE_TIE_INSET = 2.0
+TIE_PITCH = 4.0
+TIE_COUNT = 3
 
-# Narrowest devices for the wiring around them, found with the kit's DRC. pre_tail, pre_input, bias_decap and
+# Narrowest devices for the wiring around them, found with the kit's DRC. pre_tail, pre_input, bias_dummy and
 # bias_pcopy are per finger.
 AREA = "the smallest width whose strip and via pad meet the Metal1 area (M1.d)"
 NARROWEST = {
@@ -57,8 +75,8 @@ NARROWEST = {
     "latch_input": [("w/ng", 0.8, "the narrowest whose strip vias keep their Metal1 spacing (M1.b)")],
     "latch_nmos": [("w/ng", 0.8, "the narrowest whose strip vias keep their Metal1 spacing (M1.b)")],
     "buffer_pmos": [("w/ng", 0.35, "the narrowest that keeps the buffer NMOS 1 um from the well ring's nBuLay (NBL.e)")],
-    "bias_decap": [("w/ng", 0.4, AREA),
-                   ("l", 0.63, "the shortest gate whose NBIAS contact keeps its Metal2 spacing to the VSS columns "
+    "bias_dummy": [("w/ng", 0.4, AREA),
+                   ("l", 0.63, "the shortest gate whose NBIAS column keeps its Metal2 spacing to the VSS columns "
                                "beside it (M2.b)")],
     "bias_reference": [("w/ng", 0.4, AREA)],
     "bias_pcopy": [("w/ng", 0.62, "the narrowest finger whose drain via keeps its Metal2 spacing to the source strap "
@@ -101,7 +119,8 @@ latch_p = single("latch_pmos", "pmos")
 reset = single("latch_reset", "pmos")
 buffer_n = single("buffer_nmos", "nmos")
 buffer_p = single("buffer_pmos", "pmos")
-decap_w, decap_l, decap_ng = size("bias_decap", "nmos")
+dummy_w, dummy_l, dummy_ng = size("bias_dummy", "nmos")
+plate_w, plate_l, _ = size("bias_decap", "cmim")
 reference = single("bias_reference", "nmos")
 pdiode = single("bias_pdiode", "pmos")
 pcopy_w, pcopy_l, pcopy_ng = size("bias_pcopy", "pmos")
@@ -119,12 +138,12 @@ if reset[1] != latch_p[1]:
     sg13.fail("comparator.py: MR1 and MR2 sit over MS5 and MS6 and need their length")
 if buffer_n[1] != buffer_p[1]:
     sg13.fail("comparator.py: each buffer inverter runs one gate through both devices and needs one length")
-if decap_ng not in (3, 4):
-    sg13.fail(f"comparator.py: MBC is drawn as two fingers beside MBN and one or two above them, so its ng must be "
-              f"3 or 4, not {decap_ng}")
-if abs(decap_w / decap_ng - ndiode[0]) > 1e-6:
-    sg13.fail(f"comparator.py: MBN shares a row with two fingers of MBC and needs their width, "
-              f"{decap_w / decap_ng:g} um, not {ndiode[0]:g} um")
+if dummy_ng not in (3, 4):
+    sg13.fail(f"comparator.py: the bias dummies are drawn as two fingers beside MBN and one or two above them, "
+              f"so their ng must be 3 or 4, not {dummy_ng}")
+if abs(dummy_w / dummy_ng - ndiode[0]) > 1e-6:
+    sg13.fail(f"comparator.py: MBN shares a row with two bias dummies and needs their width, "
+              f"{dummy_w / dummy_ng:g} um, not {ndiode[0]:g} um")
 if pcopy_ng != 2:
     sg13.fail(f"comparator.py: MBP2 is drawn as two fingers about its drain, not {pcopy_ng}")
 print(f"comparator.py: drawing from {SIZING}")
@@ -238,39 +257,40 @@ def clear_of(x, columns, clearance=COLUMN_CLEARANCE):
     return all(abs(x - column) >= clearance - 1e-6 for column in columns)
 
 
-# Place two MBC fingers and MBN over MT, MBN over MT's last gate so that one gate bar joins them
-decap_finger = snap(decap_w / decap_ng)
-decap_low = sg13.Chain(drawing, "nmos", decap_finger, [decap_l, decap_l, ndiode[1]], tail_x, snap(tail_top + row_gap))
-if decap_low.right + 0.5 > inner_right:
-    sg13.fail(f"comparator.py: MBC and MBN need {decap_low.right - tail_x:.2f} um beside each other, "
+# Place two dummies and MBN over MT, MBN over MT's last gate so that one gate bar joins them
+dummy_finger = snap(dummy_w / dummy_ng)
+dummy_low = sg13.Chain(drawing, "nmos", dummy_finger, [dummy_l, dummy_l, ndiode[1]], tail_x, snap(tail_top + row_gap))
+if dummy_low.right + 0.5 > inner_right:
+    sg13.fail(f"comparator.py: the dummies and MBN need {dummy_low.right - tail_x:.2f} um beside each other, "
               f"wider than the cell's {inner_right - 0.5 - tail_x:.2f} um")
 
-# Place the other MBC fingers over them, and MBR over those, each row on the gate bar below it
-decap_high = sg13.Chain(drawing, "nmos", decap_finger, [decap_l] * (decap_ng - 2), tail_x,
-                        snap(decap_low.top + row_gap))
-reference_row = sg13.Chain(drawing, "nmos", reference[0], [reference[1]], tail_x, snap(decap_high.top + row_gap))
+# Place the other dummies over them on their gate bar, and MBR over those on a bar of its own
+dummy_high = sg13.Chain(drawing, "nmos", dummy_finger, [dummy_l] * (dummy_ng - 2), tail_x,
+                        snap(dummy_low.top + row_gap))
+reference_row = sg13.Chain(drawing, "nmos", reference[0], [reference[1]], tail_x,
+                           snap(dummy_high.top + row_gap + POLY_SPACE))
 
-# Bound the bias well beside MBC and MBR, and its tap clear of their diffusion (NBL.e)
-bias_well_left = snap(max(decap_high.right, reference_row.right) + WELL_SPACE)
+# Bound the bias well beside the dummies and MBR, and its tap clear of their diffusion (NBL.e)
+bias_well_left = snap(max(dummy_high.right, reference_row.right) + WELL_SPACE)
 bias_well_right = snap(inner_right - WELL_RING_SPACE)
-tap_left = snap(max(bias_well_left + WELL_TAP_ENCLOSURE, decap_high.right + NBL_CLEARANCE,
+tap_left = snap(max(bias_well_left + WELL_TAP_ENCLOSURE, dummy_high.right + NBL_CLEARANCE,
                     reference_row.right + NBL_CLEARANCE))
 copy_pitch = pitch(pcopy_l)
 stack_width = snap(max(2 * copy_pitch, pitch(pdiode[1])) + sg13.DIFFUSION_END)
 if stack_width > bias_well_right - bias_well_left - 2 * WELL_ENCLOSURE:
-    sg13.fail(f"comparator.py: MBP2 and MBP1 need {stack_width:.2f} um, and the well beside MBC and MBR has "
+    sg13.fail(f"comparator.py: MBP2 and MBP1 need {stack_width:.2f} um, and the well beside the dummies and MBR has "
               f"{bias_well_right - bias_well_left - 2 * WELL_ENCLOSURE:.2f} um")
 
 
 def copy_fits(x):
     """Whether MBP2 at x has its source on the latch well ring and its tap, and columns clear of MT and MBN."""
     source, drain = snap(x + sg13.TERMINAL_OFFSET), snap(x + sg13.TERMINAL_OFFSET + copy_pitch)
-    mbn_drain = decap_low.terminals[3]
+    mbn_drain = dummy_low.terminals[3]
     return (well.left + 0.4 <= source <= well.right - 0.4 and tap_left + 0.23 <= source - 0.08
-            and clear_of(source, top_row.terminals + decap_low.terminals)
-            and clear_of(drain, top_row.terminals + decap_low.terminals[:3])
+            and clear_of(source, top_row.terminals + dummy_low.terminals)
+            and clear_of(drain, top_row.terminals + dummy_low.terminals[:3])
             and (abs(drain - mbn_drain) < 1e-6 or clear_of(drain, [mbn_drain]))
-            and drain - 0.15 >= decap_low.gates[1][1] + 0.2)
+            and drain - 0.15 >= dummy_low.gates[1][1] + 0.2)
 
 
 # Place MBP2 over MBN, as far right as its VDDD and CB columns clear the strips that they pass
@@ -281,7 +301,7 @@ copy_x = next((snap(right_x - step * sg13.GRID) for step in range(int((right_x -
 if copy_x is None:
     sg13.fail("comparator.py: MBP2 has no place in its well where its source lands on the latch well ring "
               "and its columns clear the strips of MT and MBN")
-copy = sg13.Chain(drawing, "pmos", snap(pcopy_w / pcopy_ng), [pcopy_l] * 2, copy_x, snap(decap_low.top + BIAS_WELL_GAP))
+copy = sg13.Chain(drawing, "pmos", snap(pcopy_w / pcopy_ng), [pcopy_l] * 2, copy_x, snap(dummy_low.top + BIAS_WELL_GAP))
 vddd_x, cb_x, far_source = copy.terminals
 
 # Place MBP1 over MBP2, on their common gate bar
@@ -291,13 +311,13 @@ pb_x = pdiode_row.terminals[1]
 # Draw the bias well with its tap over MBP1
 tap_room = bias_well_right - WELL_TAP_ENCLOSURE - tap_left - 2 * sg13.TAP_MARGIN - sg13.CONTACT
 tap_length = snap(int(tap_room / sg13.TAP_PITCH + 1e-6) * sg13.TAP_PITCH + sg13.CONTACT + 2 * sg13.TAP_MARGIN)
-tap_y = snap(max(pdiode_row.top + BIAS_TAP_GAP, decap_low.top + NBL_CLEARANCE))
+tap_y = snap(max(pdiode_row.top + BIAS_TAP_GAP, dummy_low.top + NBL_CLEARANCE))
 drawing.place("ntap1", {"w": um(tap_length), "l": um(TAP)}, tap_left, tap_y)
 drawing.box("NWell", bias_well_left, copy.y - WELL_ENCLOSURE, bias_well_right, tap_y + TAP + WELL_TAP_ENCLOSURE)
 
 # Fill the pSD gap between MBP2 and MBP1 (pSD.b)
 drawing.box("pSD", copy.x - 0.18, copy.top, max(copy.right, pdiode_row.right) + 0.18, pdiode_row.y)
-print(f"comparator.py: placed the bias branch over MT, {decap_ng} MBC fingers, MBN and MBR, "
+print(f"comparator.py: placed the bias branch over MT, {dummy_ng} dummies, MBN and MBR, "
       f"and MBP1 and MBP2 in a well of their own")
 
 # Draw the guard ring and the substrate strip beside the input pair
@@ -427,10 +447,10 @@ for x in tail_ends:
     wiring.via("TAIL", x, tail_bars[-1], "Metal2", "Metal3")
 wiring.hwire("TAIL", "Metal3", *tail_ends, tail_bars[-1])
 
-# Collect the VSS strips of MT, MBC, MBN and MBR by column
+# Collect the VSS strips of MT, the dummies, MBN and MBR by column
 ground_rows = defaultdict(list)
 ground_strips = [(row, row.terminals[0::2]) for row in tail_rows]
-ground_strips += [(decap_low, decap_low.terminals[:3]), (decap_high, decap_high.terminals),
+ground_strips += [(dummy_low, dummy_low.terminals[:3]), (dummy_high, dummy_high.terminals),
                   (reference_row, reference_row.terminals[:1])]
 for row, strips in ground_strips:
     for x in strips:
@@ -450,18 +470,17 @@ for x, rows in ground_rows.items():
         drawing.via(x, ring.top - TAP / 2, "Metal1", "Metal2", rows=2)
     wiring.vwire("VSS", "Metal2", x, low, high, 0.3)
 
-# Join the VSS strips of the lower MBC row, since the middle one has no column to a ring
-decap_middle = middle((decap_low.y, decap_low.top))
-wiring.hwire("VSS", "Metal2", decap_low.terminals[0], decap_low.terminals[2], decap_middle, 0.3)
+# Join the VSS strips of the lower dummy row, since the middle one has no column to a ring
+dummy_middle = middle((dummy_low.y, dummy_low.top))
+wiring.hwire("VSS", "Metal2", dummy_low.terminals[0], dummy_low.terminals[2], dummy_middle, 0.3)
 
-# Contact the MBN gate on the bar that it shares with MT, and the MBC, MBR and MBP gates
-if top_row.gates[-1][0] < decap_low.gates[1][1] + 0.2:
-    sg13.fail("comparator.py: the gate bar of MBN and MT reaches the MBC gate beside MBN")
-cb_y = gate_bar(drawing, decap_low, [2], "below", [cb_x], reach=list(top_row.gates[-1]))
-nbias_x = middle(decap_low.gates[0])
-nbias_y = gate_bar(drawing, decap_low, [0, 1], "above", [nbias_x])
-reference_bar_y = gate_bar(drawing, decap_high, list(range(decap_ng - 2)), "above", [nbias_x],
-                           reach=list(reference_row.gates[0]))
+# Contact the MBN gate on the bar that it shares with MT, and the dummy, MBR and MBP gates
+if top_row.gates[-1][0] < dummy_low.gates[1][1] + 0.2:
+    sg13.fail("comparator.py: the gate bar of MBN and MT reaches the dummy gate beside MBN")
+cb_y = gate_bar(drawing, dummy_low, [2], "below", [cb_x], reach=list(top_row.gates[-1]))
+nbias_x = middle(dummy_low.gates[0])
+nbias_y = gate_bar(drawing, dummy_low, [0, 1], "above", [dummy_low.terminals[1]])
+reference_bar_y = gate_bar(drawing, reference_row, [0], "below", [nbias_x])
 pb_y = gate_bar(drawing, copy, [0, 1], "above", [pb_x], reach=list(pdiode_row.gates[0]))
 
 # Route CB from the MT gates to the MBN bar, on to the MBN drain and up to the MBP2 drain
@@ -472,9 +491,9 @@ wiring.via("CB", cb_x, cb_y, "Metal2", "Metal3")
 copy_low, copy_high = copy.span()
 wiring.vwire("CB", "Metal2", cb_x, cb_y, copy_low)
 wiring.via("CB", cb_x, copy_low, "Metal1", "Metal2")
-wiring.via("CB", decap_low.terminals[3], decap_middle, "Metal1", "Metal3")
-wiring.via("CB", cb_x, decap_middle, "Metal2", "Metal3")
-wiring.hwire("CB", "Metal3", cb_x, decap_low.terminals[3], decap_middle)
+wiring.via("CB", dummy_low.terminals[3], dummy_middle, "Metal1", "Metal3")
+wiring.via("CB", cb_x, dummy_middle, "Metal2", "Metal3")
+wiring.hwire("CB", "Metal3", cb_x, dummy_low.terminals[3], dummy_middle)
 
 # Tie the MBP sources and the tap to the latch well ring, the far MBP2 source over the drain's via
 ring_y = snap(well.top - TAP / 2)
@@ -502,16 +521,47 @@ else:
     wiring.vwire("PB", "Metal2", reference_row.terminals[1], reference_y, pb_track)
     wiring.via("PB", reference_row.terminals[1], pb_track, "Metal2", "Metal3")
 
-# Bring NBIAS in from the left edge to both MBC bars
+# Bring NBIAS in from the left edge to the MBR bar, over the dummies' bar
 wiring.vwire("NBIAS", "Metal2", nbias_x, nbias_y, reference_bar_y)
 wiring.via("NBIAS", nbias_x, nbias_y, "Metal2", "Metal3")
-wiring.hwire("NBIAS", "Metal3", ring.left + PAD_HALF_WIDTH, max(nbias_x, PIN_REACH), nbias_y)
+
+# Run the track past PIN_REACH far enough that the top plate's stack keeps clear of the modulator's IBIAS riser
+plate_stack_x = snap(max(nbias_x, PIN_REACH + STACK_CLEARANCE))
+wiring.hwire("NBIAS", "Metal3", ring.left + PAD_HALF_WIDTH, plate_stack_x, nbias_y)
 
 # Take the inputs out to the right
 for net, y in (("INN", inn_y), ("INP", inp_y)):
     wiring.via(net, xc, y, "Metal2", "Metal3")
     wiring.hwire(net, "Metal3", xc, ring.right - PAD_HALF_WIDTH, y)
 print("comparator.py: routed the latch, the preamplifier and the tail")
+
+# Place MBC in the upper right corner, its Metal5 plate over the ring
+plate_right, plate_top = snap(ring.right - PLATE_INSET), snap(ring.top - PLATE_INSET)
+mim_right, mim_top = snap(plate_right - PLATE_MARGIN), snap(plate_top - PLATE_MARGIN)
+mim_left, mim_bottom = snap(mim_right - plate_w), snap(mim_top - plate_l)
+plate = (snap(mim_left - PLATE_MARGIN), snap(mim_bottom - PLATE_MARGIN), plate_right, plate_top)
+if plate[0] < plate_stack_x + TOP_PAD + PLATE_CLEARANCE or plate[1] < 0:
+    sg13.fail(f"comparator.py: MBC of {plate_w:g} x {plate_l:g} um does not fit between the NBIAS stack and the "
+              f"cell's upper right corner")
+if not mim_bottom + TOP_PAD <= nbias_y <= mim_top - TOP_PAD:
+    sg13.fail(f"comparator.py: the NBIAS track at y = {nbias_y:.2f} um runs past MBC, which spans "
+              f"{mim_bottom:.2f} to {mim_top:.2f} um")
+drawing.place("cmim", {"w": um(plate_w), "l": um(plate_l)}, mim_left, mim_bottom)
+drawing.box("Metal5", *plate)
+
+# Tie the bottom plate to the ring's top side, clear of the modulator's risers on the right
+tie_y = snap(ring.top - TAP / 2)
+tie_xs = [snap(mim_left + PLATE_TIE_INSET + index * TIE_PITCH) for index in range(TIE_COUNT)]
+for x in tie_xs:
+    drawing.via(x, tie_y, "Metal1", "Metal5", columns=2, rows=2)
+
+# Bring the top plate down to the NBIAS track
+wiring.via("NBIAS", plate_stack_x, nbias_y, "Metal3", "TopMetal1")
+for layer in ("Metal3", "Metal4"):
+    wiring.box("NBIAS", layer, plate_stack_x - LOW_PAD, nbias_y - LOW_PAD, plate_stack_x + LOW_PAD, nbias_y + LOW_PAD)
+wiring.box("NBIAS", "TopMetal1", plate_stack_x - TOP_PAD, nbias_y - TOP_PAD, mim_left + TOP_OVERLAP, nbias_y + TOP_PAD)
+print(f"comparator.py: placed MBC as a {plate_w:g} x {plate_l:g} um MIM at ({mim_left:.2f}, {mim_bottom:.2f}), "
+      f"tied to VSS at {len(tie_xs)} places")
 
 # Stack the buffer rows under the well ring, NMOS beside the latch NMOS
 device_width = snap(buffer_n[1] + 2 * sg13.GATE_OFFSET)

@@ -188,19 +188,19 @@ refused = 0.345
 drawn = 0.35
 says = "comparator.py: comparator.devices.buffer_pmos w 0.345 um is below 0.35 um"
 
-# MBN needs the width of an MBC finger, so no single value draws MBC at its finger limit
+# MBN needs the width of a bias dummy finger, so no single value draws the dummies at their finger limit
 [[limit]]
 cell = "comparator"
-paths = ["comparator.devices.bias_decap.w"]
+paths = ["comparator.devices.bias_dummy.w"]
 refused = 1.56
-says = "comparator.py: comparator.devices.bias_decap finger w/ng 0.39 um is below 0.4 um"
+says = "comparator.py: comparator.devices.bias_dummy finger w/ng 0.39 um is below 0.4 um"
 
 [[limit]]
 cell = "comparator"
-paths = ["comparator.devices.bias_decap.l"]
+paths = ["comparator.devices.bias_dummy.l"]
 refused = 0.62
 drawn = 0.63
-says = "comparator.py: comparator.devices.bias_decap l 0.62 um is below 0.63 um"
+says = "comparator.py: comparator.devices.bias_dummy l 0.62 um is below 0.63 um"
 
 [[limit]]
 cell = "comparator"

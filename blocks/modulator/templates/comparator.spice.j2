@@ -4,7 +4,7 @@
 * {{ generated }}
 .subckt comparator VDDD VSS INP INN CLK OUTP OUTN NBIAS
 * the OTA reference, decoupled, and the comparator's own bias branch copied from it
-{{ mos("MBC", "VSS", "NBIAS", "VSS", "VSS", d.bias_decap) -}}
+XMBC NBIAS VSS cap_cmim w={{ um(d.bias_decap.w) }} l={{ um(d.bias_decap.l) }}
 {{ mos("MBR", "PB", "NBIAS", "VSS", "VSS", d.bias_reference) -}}
 {{ mos("MBP1", "PB", "PB", "VDDD", "VDDD", d.bias_pdiode) -}}
 {{ mos("MBP2", "CB", "PB", "VDDD", "VDDD", d.bias_pcopy) -}}
