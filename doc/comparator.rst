@@ -28,10 +28,11 @@ from NBIAS into the PMOS diode MBP1, MBP2 mirrors it eight times into the
 NMOS diode MBN, and MT copies MBN. NBIAS drives only MBR's gate and MBC, a
 24 um by 24 um MIM capacitor over the bias branch that decouples the
 reference to VSS. While MT's gate sat on NBIAS, every clock edge kicked the
-OTA's tails through MT's gate-drain capacitance (section Reference node). A
-MOS gate cannot take MBC's place, because with an NMOS or a PMOS gate there
-ngspice stopped with "timestep too small" on node ibias in transients of the
-extracted modulator, while a linear capacitor of 1 pF ran through. Four
+OTA's tails through MT's gate-drain capacitance (section Reference node). An
+NMOS or a PMOS gate in MBC's place made transients of the extracted
+modulator stop more often with "timestep too small" on node ibias, but the
+MIM did not end those stops (page Integrate-and-fire modulator, section Long
+runs). Four
 NMOS dummies on VSS fill the rows beside MBN. The comparator still needs no
 bias pin of its own.
 

@@ -408,16 +408,10 @@ runs, tt at 30 mV and at 120 mV, stopped the same way at 23.4 us and
 19.8 us, both at a rising clock edge. The 30 mV run, cut at 25 us, stopped at
 the same time on the same netlist, ran through with MBC taken out, ran
 through with a linear 1 pF capacitor in its place, and stopped at 18.5 us
-with a PMOS of MBC's size from IBIAS to VDDD. The stall comes from a MOS
-gate on the 25 nA node and not from its capacitance. As a DC figure, such a
-gate draws 13 pA of tunnelling current at 0.19 V as the NMOS and 7.7 nA as
-the PMOS. The earlier design, whose stalls on node ibias were rarer, had
-MT's 800 um2 gate on that node. MBC is now a MIM capacitor.
-On the present design, at commit 5ad0af5, the two spike-rate runs that had
-stopped were run again on the extracted modulator (``signoff sim
-signoff/modulator.toml spike_rate --corner tt --at vin=30m,120m``). The run
-at 120 mV ran through with an error of 0.72 %. The run at 30 mV had been
-running for eleven minutes without a stop when this page was written, longer
-than the stopped run took to reach its stop. The run of
-10000 periods has not been made on the present design, because it takes
-longer than was left for it.
+with a PMOS of MBC's size from IBIAS to VDDD. MBC was then made a MIM
+capacitor, but the clean-clone CI run at commit 6b0e0a2 still stopped the
+spike-rate run at tt and 150 mV and the supply run at tt with "timestep too
+small" on node ibias at 16.4 us, about the time of the first firing. A MOS
+gate on the node makes the stall more frequent, but it is not the whole
+cause, which is not yet found. The run of 10000 periods has not been made on the
+MIM design.
