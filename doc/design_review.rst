@@ -278,16 +278,8 @@ names another commit.
      - One firing period of ``benches/spike_rate.sp`` at commit 576fb26 for
        each point, with ``kokif.pdk.header`` of the crossing in place of the
        bench's ``.param vdd=1.2`` line and the committed cells, run by
-       ``kokif.ngspice.run`` as in ``tests/test_logic.py``. The two hot
-       crossings are kept in ``signoff/modulator-crossings.toml``. On sign-off's
-       extraction of the layout of commit def9d75, ``signoff sim
-       signoff/modulator-crossings.toml spike_rate --corner
-       ss_hot_bcs,ff_hot_low --at vin=150m`` gave -3.31 % at ss, 1.14 V, 85 C
-       with bcs passives (Gm 159.3 nS) and -4.00 % at ff, 1.14 V, 85 C with
-       bcs passives (161.7 nS), with threshold shifts of 0.47 and 0.22 mV and
-       reset residuals of 0.018 and 0.020 mV. That is closer to the 5 % row
-       than the schematic figures above, and the ff crossing is now the
-       worse of the two.
+       ``kokif.ngspice.run`` as in ``tests/test_logic.py``. The crossings
+       after extraction come in step 8.
    * - 15
      - The detector's clocked comparator can miss the burst
      - Found by a later reading of the plan and not simulated, because the
@@ -338,78 +330,6 @@ names another commit.
        to 25 pA, about 0.24 mV at ss, as its share of the row.
      - Row ``ota_input_offset`` in every sign-off run, and the
        ``zero_input_current`` row and its ``[[goal]]`` at 25 pA.
-   * - 18
-     - Clock edges reach the OTA's tails through the shared bias node
-     - Found in long runs of the modulator, not by the review of the plan. The
-       comparator's preamplifier tail MT had its gate on the OTA's reference
-       node IBIAS, a 25 nA diode. Every clock edge moved the tail's drain, and
-       MT's gate-drain capacitance kicked IBIAS and with it every OTA tail. At
-       tt IBIAS stepped by about 100 uV at each edge, and the clock-rate swing
-       of its half-period average (``bias_ripple.ripple_uv``) was 5.0 uV on
-       the schematic and 64 uV after extraction. The request for step 7 of the
-       order of work reports a 3 ms run of the schematic at tt that stopped
-       twice with "timestep too small" on node ibias after about 5000 clock
-       periods.
-     - high
-     - The comparator's tail has a bias branch of its own, copied from IBIAS
-       through two mirrors, and a MIM capacitor of 24 um by 24 um decouples
-       IBIAS to VSS (page Comparator, section Circuit). An NMOS decoupler in
-       its place made transients stop on node ibias (page Integrate-and-fire
-       modulator, section Long runs). The same bench then showed that
-       the rotation lines stepped IBIAS by about 200 uV at each exchange after
-       extraction, through the riser that takes IBIAS to the comparator, so
-       the riser crosses them over VSS shields. The rotation of the OTA's
-       tails still moves IBIAS for a few hundred picoseconds at each
-       exchange.
-     - Row ``reference_rotation_step`` (at most 50 uV) and the stretch row
-       ``reference_ripple`` (at most 5 uV) of ``signoff/modulator.toml`` in
-       every sign-off run, and
-       ``tests/test_bias_ripple.py`` on the schematic at tt, ss and ff.
-       With the fix ``ripple_uv`` is 0.14 uV on the schematic and 26 uV
-       after extraction at tt, where the MIM's top-plate connection couples
-       IBIAS to CLK, so ``reference_ripple`` is a stretch row for now (page
-       Comparator, section Reference node). The run of 10000 clock periods is described on the
-       Integrate-and-fire modulator page, section Long runs.
-   * - 19
-     - The cheap spike-rate stage cannot match a quantised bench
-     - Raised by the second review (finding 14). One firing period of the full
-       bench is a whole number of clock periods, so at 150 mV its error moves
-       in steps of 0.37 to 0.61 points. A cheap figure that adds the mean
-       clock excess is off by up to half a step, and the full bench starts
-       from VMEM held at VRST while the cheap stage adds the reset residual.
-     - medium
-     - The full bench also prints the unquantised time at which VMEM crosses
-       VTH. The cheap stage is held to that within 0.3 points and to the
-       quantised period within one clock period, from the same start.
-     - Not built. The stage and its test come with the search's transient
-       stage (step 9 of the order of work).
-   * - 20
-     - The CI budget does not close
-     - Raised by the second review (finding 15). A clocked ``ota_offset`` of
-       the whole modulator at 40 samples and three corners, ENOB, the fault
-       reruns and R and C extraction together pass 60 minutes on two cores.
-     - medium
-     - ``ota_offset`` reads one operating point for each of the eight rotation
-       states and averages them, with the dynamic residual bounded outside
-       CI by ``benches/ota_offset_clocked.sp``. The cost per clock period is
-       cut before ENOB, and the CI table is rebuilt from measured costs for
-       two cores.
-     - ``ota_offset`` as described, in every sign-off run. The clocked
-       residual over four seeds has not been run (``signoff/pending``, row
-       ``unbuilt:study:ota_mismatch``). The CI table for two cores and ENOB
-       come in step 10. The table of the Integrate-and-fire modulator page,
-       section Simulation cost, is measured on eight cores.
-   * - 21
-     - The sizing was declared closed before the work that can change it
-     - Raised by the second review (finding 16). The search committed its
-       sizing before R and C extraction, the crossings, the 100 MHz change and
-       the check of kokif's figures against the hand benches, any of which
-       can change the sizing.
-     - medium
-     - The order of work puts those checks in step 8 and the search in step
-       9, which runs the crossings on its sizing before it commits it.
-     - The order of work. ``unbuilt:kokif:sizing_closed`` stays in
-       ``signoff/pending`` until step 9 is done.
 
 Later changes
 -------------

@@ -387,31 +387,3 @@ changes, ended with SIGNOFF PASS in 2613 s, and its run at ss and 30 mV took
 and comes in step 10 of the order of work (Kokif architecture, section
 Order of work). At 1.28 s per period its 20000 periods would cost about
 7 core hours.
-
-Long runs
----------
-
-``benches/long_transient.sp`` runs the modulator at tt for 10000 clock
-periods with a 1 kHz sine of 80 mV plus and minus 60 mV at the input, with
-the step control of the spike-rate bench (a truncation-error tolerance of
-20 and a 10 ns largest step) and the options of ``signoff/modulator.toml``.
-It prints the time that the transient reached and the number of firings.
-You run it on the extracted modulator with ``signoff sim
-signoff/modulator-study.toml long_transient --corner tt``, which takes about
-1.1 s of a core per clock period, about three hours.
-
-While MBC was a 200 um2 NMOS on IBIAS (the layout of commit d779278), that
-run stopped after 332.6 us, 3325 clock periods, with "timestep too small" on
-node ibias. In a sign-off run of the same commit (``signoff run
-signoff/modulator.toml -j 6`` on this machine) two of the 15 spike-rate
-runs, tt at 30 mV and at 120 mV, stopped the same way at 23.4 us and
-19.8 us, both at a rising clock edge. The 30 mV run, cut at 25 us, stopped at
-the same time on the same netlist, ran through with MBC taken out, ran
-through with a linear 1 pF capacitor in its place, and stopped at 18.5 us
-with a PMOS of MBC's size from IBIAS to VDDD. MBC was then made a MIM
-capacitor, but the clean-clone CI run at commit 6b0e0a2 still stopped the
-spike-rate run at tt and 150 mV and the supply run at tt with "timestep too
-small" on node ibias at 16.4 us, about the time of the first firing. A MOS
-gate on the node makes the stall more frequent, but it is not the whole
-cause, which is not yet found. The run of 10000 periods has not been made on the
-MIM design.

@@ -20,8 +20,6 @@ TAP = 1.0
 NBL_CLEARANCE = 1.3
 PAIR_GAP = 0.6
 TAIL_ROW_GAP = 0.6
-# Output trunks keep this far from the outer strips of the input pair, whose via stacks carry the other output
-TRUNK_CLEARANCE = 0.5
 # MT rows of three fingers span the cell above the column, rows of two fill the side
 TOP_FINGERS, TOP_ROWS = 3, 2
 # Gate bar distances from the diffusion: past the ends of other gates, past a bar at the usual distance
@@ -31,40 +29,8 @@ LEVEL_2 = 0.66
 BUFFER_TOP_CLEARANCE = 0.35
 # Buffer NMOS to PMOS spacing, 0.31 um on each side of the NWell edge (NW.c, NW.d), which also holds a gate contact
 BUFFER_GAP = 0.62
-# NWell enclosure of P+ and space to N+ (NW.c, NW.d), enclosure of its tap and space to the substrate ring (NW.e, NW.f)
-WELL_ENCLOSURE = 0.31
-WELL_SPACE = 0.31
-WELL_TAP_ENCLOSURE = 0.24
-WELL_RING_SPACE = 0.24
-# MBP2 stands this far above the MBN diffusion, so that its pSD keeps 0.3 um from the MBN gate (pSD.j)
-BIAS_WELL_GAP = 0.65
-# The bias well's tap sits this far above MBP1, for the same pSD clearance as the buffers' (pSD.d1)
-BIAS_TAP_GAP = 0.35
-# The modulator lands IBIAS on the NBIAS track 3 um inside the cell, so the track runs at least this far in
-PIN_REACH = 3.5
-# Clearance of a Metal2 column from another one's via pads
-COLUMN_CLEARANCE = 0.6
-# GatPoly spacing between the upper dummies' gates and the MBR bar (Gat.b)
-POLY_SPACE = 0.18
-# MBC's Metal5 plate reaches this far past the MIM (MIM.c) and stops this far inside the cell
-PLATE_MARGIN = 0.6
-PLATE_INSET = 0.4
-# Half the TopMetal1 pad of the NBIAS stack, the reach of its TopMetal1 into the plate's as cmem.py draws it, and
-# half its Metal3 and Metal4 pads
-TOP_PAD = 0.82
-TOP_OVERLAP = 2.5
-LOW_PAD = 0.3
-# Metal5 clearance of the plate from the NBIAS stack
-PLATE_CLEARANCE = 0.5
-# Distance of that stack past PIN_REACH, which keeps its Metal4 pad clear of the modulator's IBIAS riser
-STACK_CLEARANCE = 1.0
-# Bottom plate ties on the ring's top side, left of the Metal4 risers that the modulator runs over the right side
-PLATE_TIE_INSET = 2.0
-TIE_PITCH = 4.0
-TIE_COUNT = 3
 
-# Narrowest devices for the wiring around them, found with the kit's DRC. pre_tail, pre_input, bias_dummy and
-# bias_pcopy are per finger.
+# Narrowest devices for the wiring around them, found with the kit's DRC. pre_tail and pre_input are per finger.
 AREA = "the smallest width whose strip and via pad meet the Metal1 area (M1.d)"
 NARROWEST = {
     "pre_tail": [("w/ng", 1.1, "the narrowest finger whose four-row strap vias keep their Metal1 spacing to the "
@@ -75,12 +41,6 @@ NARROWEST = {
     "latch_input": [("w/ng", 0.8, "the narrowest whose strip vias keep their Metal1 spacing (M1.b)")],
     "latch_nmos": [("w/ng", 0.8, "the narrowest whose strip vias keep their Metal1 spacing (M1.b)")],
     "buffer_pmos": [("w/ng", 0.35, "the narrowest that keeps the buffer NMOS 1 um from the well ring's nBuLay (NBL.e)")],
-    "bias_dummy": [("w/ng", 0.4, AREA),
-                   ("l", 0.63, "the shortest gate whose NBIAS column keeps its Metal2 spacing to the VSS columns "
-                               "beside it (M2.b)")],
-    "bias_reference": [("w/ng", 0.4, AREA)],
-    "bias_pcopy": [("w/ng", 0.62, "the narrowest finger whose drain via keeps its Metal2 spacing to the source strap "
-                                  "over it (M2.b)")],
 }
 
 
@@ -119,12 +79,6 @@ latch_p = single("latch_pmos", "pmos")
 reset = single("latch_reset", "pmos")
 buffer_n = single("buffer_nmos", "nmos")
 buffer_p = single("buffer_pmos", "pmos")
-dummy_w, dummy_l, dummy_ng = size("bias_dummy", "nmos")
-plate_w, plate_l, _ = size("bias_decap", "cmim")
-reference = single("bias_reference", "nmos")
-pdiode = single("bias_pdiode", "pmos")
-pcopy_w, pcopy_l, pcopy_ng = size("bias_pcopy", "pmos")
-ndiode = single("bias_ndiode", "nmos")
 
 # Check what the floorplan assumes
 side_fingers = tail_ng - TOP_FINGERS * TOP_ROWS
@@ -138,14 +92,6 @@ if reset[1] != latch_p[1]:
     sg13.fail("comparator.py: MR1 and MR2 sit over MS5 and MS6 and need their length")
 if buffer_n[1] != buffer_p[1]:
     sg13.fail("comparator.py: each buffer inverter runs one gate through both devices and needs one length")
-if dummy_ng not in (3, 4):
-    sg13.fail(f"comparator.py: the bias dummies are drawn as two fingers beside MBN and one or two above them, "
-              f"so their ng must be 3 or 4, not {dummy_ng}")
-if abs(dummy_w / dummy_ng - ndiode[0]) > 1e-6:
-    sg13.fail(f"comparator.py: MBN shares a row with two bias dummies and needs their width, "
-              f"{dummy_w / dummy_ng:g} um, not {ndiode[0]:g} um")
-if pcopy_ng != 2:
-    sg13.fail(f"comparator.py: MBP2 is drawn as two fingers about its drain, not {pcopy_ng}")
 print(f"comparator.py: drawing from {SIZING}")
 
 drawing = sg13.Drawing("comparator")
@@ -171,9 +117,10 @@ def place_tail(fingers, count, y):
 
 # Place the side rows of MT
 place_tail(2, side_fingers // 2, 1.6)
+nbias_x = middle(tail_rows[0].gates[0])
 
 # Size the well ring around the widest PMOS row
-load_half = pitch(max(diode[1], cross[1])) + sg13.DIFFUSION_END / 2
+load_half = pitch(diode[1]) + sg13.DIFFUSION_END / 2
 well_width = sg13.tap_length(2 * (load_half + 0.7 + TAP))
 xc = snap(tail_rows[0].right + NBL_CLEARANCE + well_width / 2)
 
@@ -224,9 +171,6 @@ mr34 = sg13.Chain(drawing, "pmos", reset[0], [reset[1]] * 2, snap(xc - center_wi
 if mr34.x - mr1.right < 0.21:
     sg13.fail("comparator.py: the reset devices of row B overlap")
 
-# Fill the pSD gaps of row B, which are too narrow for its spacing once the latch chain grows (pSD.b)
-drawing.box("pSD", mr1.x - 0.18, row_b_y - 0.3, mr2.right + 0.18, mr34.top + 0.3)
-
 # Keep the VDDD rail clear of the clock bar above row B
 clock_bar_top = snap(mr34.top + sg13.GATE_EXTENSION + sg13.BAR_WIDTH)
 rail = (snap(clock_bar_top + 0.22), snap(clock_bar_top + 0.67))
@@ -242,86 +186,12 @@ print("comparator.py: placed the input pair, the latch and the loads")
 
 # Place the top rows of MT clear of the side rows and of the well
 top_y = snap(max(tail_bars[-1] + 0.15 + 2 * sg13.GATE_EXTENSION, well.top + NBL_CLEARANCE))
-top_row = place_tail(TOP_FINGERS, TOP_ROWS, top_y)
-tail_top = top_row.top
-tail_gate_x = middle(tail_rows[0].gates[0])
+tail_top = place_tail(TOP_FINGERS, TOP_ROWS, top_y).top
 print(f"comparator.py: placed MT as {len(tail_rows)} rows of {finger:g} um fingers")
 
-# Size the guard ring around the latch well
-width = snap(well.right + 0.3 + 1.1 + TAP)
-inner_right = snap(sg13.tap_length(width) - TAP)
-row_gap = snap(2 * sg13.GATE_EXTENSION + sg13.BAR_WIDTH)
-
-
-def clear_of(x, columns, clearance=COLUMN_CLEARANCE):
-    return all(abs(x - column) >= clearance - 1e-6 for column in columns)
-
-
-# Place two dummies and MBN over MT, MBN over MT's last gate so that one gate bar joins them
-dummy_finger = snap(dummy_w / dummy_ng)
-dummy_low = sg13.Chain(drawing, "nmos", dummy_finger, [dummy_l, dummy_l, ndiode[1]], tail_x, snap(tail_top + row_gap))
-if dummy_low.right + 0.5 > inner_right:
-    sg13.fail(f"comparator.py: the dummies and MBN need {dummy_low.right - tail_x:.2f} um beside each other, "
-              f"wider than the cell's {inner_right - 0.5 - tail_x:.2f} um")
-
-# Place the other dummies over them on their gate bar, and MBR over those on a bar of its own
-dummy_high = sg13.Chain(drawing, "nmos", dummy_finger, [dummy_l] * (dummy_ng - 2), tail_x,
-                        snap(dummy_low.top + row_gap))
-reference_row = sg13.Chain(drawing, "nmos", reference[0], [reference[1]], tail_x,
-                           snap(dummy_high.top + row_gap + POLY_SPACE))
-
-# Bound the bias well beside the dummies and MBR, and its tap clear of their diffusion (NBL.e)
-bias_well_left = snap(max(dummy_high.right, reference_row.right) + WELL_SPACE)
-bias_well_right = snap(inner_right - WELL_RING_SPACE)
-tap_left = snap(max(bias_well_left + WELL_TAP_ENCLOSURE, dummy_high.right + NBL_CLEARANCE,
-                    reference_row.right + NBL_CLEARANCE))
-copy_pitch = pitch(pcopy_l)
-stack_width = snap(max(2 * copy_pitch, pitch(pdiode[1])) + sg13.DIFFUSION_END)
-if stack_width > bias_well_right - bias_well_left - 2 * WELL_ENCLOSURE:
-    sg13.fail(f"comparator.py: MBP2 and MBP1 need {stack_width:.2f} um, and the well beside the dummies and MBR has "
-              f"{bias_well_right - bias_well_left - 2 * WELL_ENCLOSURE:.2f} um")
-
-
-def copy_fits(x):
-    """Whether MBP2 at x has its source on the latch well ring and its tap, and columns clear of MT and MBN."""
-    source, drain = snap(x + sg13.TERMINAL_OFFSET), snap(x + sg13.TERMINAL_OFFSET + copy_pitch)
-    mbn_drain = dummy_low.terminals[3]
-    return (well.left + 0.4 <= source <= well.right - 0.4 and tap_left + 0.23 <= source - 0.08
-            and clear_of(source, top_row.terminals + dummy_low.terminals)
-            and clear_of(drain, top_row.terminals + dummy_low.terminals[:3])
-            and (abs(drain - mbn_drain) < 1e-6 or clear_of(drain, [mbn_drain]))
-            and drain - 0.15 >= dummy_low.gates[1][1] + 0.2)
-
-
-# Place MBP2 over MBN, as far right as its VDDD and CB columns clear the strips that they pass
-right_x = snap(bias_well_right - WELL_ENCLOSURE - stack_width)
-left_x = snap(bias_well_left + WELL_ENCLOSURE)
-copy_x = next((snap(right_x - step * sg13.GRID) for step in range(int((right_x - left_x) / sg13.GRID + 1e-6) + 1)
-               if copy_fits(snap(right_x - step * sg13.GRID))), None)
-if copy_x is None:
-    sg13.fail("comparator.py: MBP2 has no place in its well where its source lands on the latch well ring "
-              "and its columns clear the strips of MT and MBN")
-copy = sg13.Chain(drawing, "pmos", snap(pcopy_w / pcopy_ng), [pcopy_l] * 2, copy_x, snap(dummy_low.top + BIAS_WELL_GAP))
-vddd_x, cb_x, far_source = copy.terminals
-
-# Place MBP1 over MBP2, on their common gate bar
-pdiode_row = sg13.Chain(drawing, "pmos", pdiode[0], [pdiode[1]], copy_x, snap(copy.top + row_gap))
-pb_x = pdiode_row.terminals[1]
-
-# Draw the bias well with its tap over MBP1
-tap_room = bias_well_right - WELL_TAP_ENCLOSURE - tap_left - 2 * sg13.TAP_MARGIN - sg13.CONTACT
-tap_length = snap(int(tap_room / sg13.TAP_PITCH + 1e-6) * sg13.TAP_PITCH + sg13.CONTACT + 2 * sg13.TAP_MARGIN)
-tap_y = snap(max(pdiode_row.top + BIAS_TAP_GAP, dummy_low.top + NBL_CLEARANCE))
-drawing.place("ntap1", {"w": um(tap_length), "l": um(TAP)}, tap_left, tap_y)
-drawing.box("NWell", bias_well_left, copy.y - WELL_ENCLOSURE, bias_well_right, tap_y + TAP + WELL_TAP_ENCLOSURE)
-
-# Fill the pSD gap between MBP2 and MBP1 (pSD.b)
-drawing.box("pSD", copy.x - 0.18, copy.top, max(copy.right, pdiode_row.right) + 0.18, pdiode_row.y)
-print(f"comparator.py: placed the bias branch over MT, {dummy_ng} dummies, MBN and MBR, "
-      f"and MBP1 and MBP2 in a well of their own")
-
 # Draw the guard ring and the substrate strip beside the input pair
-height = snap(max(reference_row.top + 0.55, tap_y + TAP + WELL_TAP_ENCLOSURE + WELL_RING_SPACE) + TAP)
+width = snap(well.right + 0.3 + 1.1 + TAP)
+height = snap(tail_top + 0.55 + TAP)
 ring = drawing.ring("ptap1", 0, 0, width, height)
 strip_length = sg13.tap_length(ring.right - (tail_rows[0].right + 0.65))
 drawing.place("ptap1", {"w": um(strip_length), "l": um(TAP)}, snap(ring.right - strip_length), strip_y)
@@ -395,7 +265,7 @@ wiring.vwire("VDDD", "Metal1", xc, rail[1] - 0.1, ml.y)
 wiring.vwire("VDDD", "Metal1", xc, mx.top, well.top - TAP + 0.1)
 
 # Route the preamplifier outputs: PP up the left trunk, PN up the right one
-trunk = snap(xc + max(load_half + 0.77, PAIR_GAP / 2 + island_width - sg13.TERMINAL_OFFSET + TRUNK_CLEARANCE))
+trunk = snap(xc + load_half + 0.77)
 tail_track, pp_track, pn_track = snap(pair_y + 1.6), snap(pair_y + 4.0), snap(pair_y + 6.4)
 for net, trunk_x, strips, track, latch_gate, load_gate, load_cross, track_end in (
         ("PP", mirror(trunk), (left_island.terminals[2], right_island.terminals[0]), pp_track,
@@ -436,132 +306,31 @@ for x in (left_island.terminals[1], right_island.terminals[1]):
 wiring.via("TAIL", tail_strap, tail_track, "Metal2", "Metal3")
 wiring.hwire("TAIL", "Metal3", tail_strap, right_island.terminals[1], tail_track)
 
-# Strap the TAIL strips of MT, and join the last ones of the top rows over their bar
-for index, x in enumerate(top_row.terminals[1::2]):
-    rows = [row for row in tail_rows if 2 * index + 1 < len(row.terminals)]
+# Strap the MT strips, VSS and TAIL in turn, and join the last TAIL strips of the top rows over their bar
+for index, x in enumerate(tail_rows[-1].terminals):
+    net = "TAIL" if index % 2 else "VSS"
+    rows = [row for row in tail_rows if index < len(row.terminals)]
     for row in rows:
         drawing.via(x, middle((row.y, row.top)), "Metal1", "Metal2", rows=4)
-    wiring.vwire("TAIL", "Metal2", x, rows[0].y, tail_top, 0.3)
-tail_ends = (tail_rows[0].terminals[1], top_row.terminals[-1])
+    if net == "VSS":
+        for y in (TAP / 2, ring.top - TAP / 2):
+            drawing.via(x, y, "Metal1", "Metal2", rows=2)
+        wiring.vwire(net, "Metal2", x, TAP / 2 - 0.4, ring.top - TAP / 2 + 0.4, 0.3)
+    else:
+        wiring.vwire(net, "Metal2", x, rows[0].y, tail_top, 0.3)
+tail_ends = (tail_rows[0].terminals[1], tail_rows[-1].terminals[-1])
 for x in tail_ends:
     wiring.via("TAIL", x, tail_bars[-1], "Metal2", "Metal3")
 wiring.hwire("TAIL", "Metal3", *tail_ends, tail_bars[-1])
-
-# Collect the VSS strips of MT, the dummies, MBN and MBR by column
-ground_rows = defaultdict(list)
-ground_strips = [(row, row.terminals[0::2]) for row in tail_rows]
-ground_strips += [(dummy_low, dummy_low.terminals[:3]), (dummy_high, dummy_high.terminals),
-                  (reference_row, reference_row.terminals[:1])]
-for row, strips in ground_strips:
-    for x in strips:
-        ground_rows[x].append(row)
-
-# Strap each column from the lowest to the highest of its strips, the first one from ring to ring
-for x, rows in ground_rows.items():
-    for row in rows:
-        drawing.via(x, middle((row.y, row.top)), "Metal1", "Metal2", rows=max(1, min(4, int((row.width - 0.2) / 0.41))))
-    ends = [middle((row.y, row.top)) for row in rows]
-    low, high = min(ends), max(ends)
-    if rows[0] in tail_rows:
-        low = TAP / 2 - 0.4
-        drawing.via(x, TAP / 2, "Metal1", "Metal2", rows=2)
-    if x == tail_rows[0].terminals[0]:
-        high = ring.top - TAP / 2 + 0.4
-        drawing.via(x, ring.top - TAP / 2, "Metal1", "Metal2", rows=2)
-    wiring.vwire("VSS", "Metal2", x, low, high, 0.3)
-
-# Join the VSS strips of the lower dummy row, since the middle one has no column to a ring
-dummy_middle = middle((dummy_low.y, dummy_low.top))
-wiring.hwire("VSS", "Metal2", dummy_low.terminals[0], dummy_low.terminals[2], dummy_middle, 0.3)
-
-# Contact the MBN gate on the bar that it shares with MT, and the dummy, MBR and MBP gates
-if top_row.gates[-1][0] < dummy_low.gates[1][1] + 0.2:
-    sg13.fail("comparator.py: the gate bar of MBN and MT reaches the dummy gate beside MBN")
-cb_y = gate_bar(drawing, dummy_low, [2], "below", [cb_x], reach=list(top_row.gates[-1]))
-nbias_x = middle(dummy_low.gates[0])
-nbias_y = gate_bar(drawing, dummy_low, [0, 1], "above", [dummy_low.terminals[1]])
-reference_bar_y = gate_bar(drawing, reference_row, [0], "below", [nbias_x])
-pb_y = gate_bar(drawing, copy, [0, 1], "above", [pb_x], reach=list(pdiode_row.gates[0]))
-
-# Route CB from the MT gates to the MBN bar, on to the MBN drain and up to the MBP2 drain
-wiring.vwire("CB", "Metal2", tail_gate_x, tail_bars[0], cb_y)
-wiring.via("CB", tail_gate_x, cb_y, "Metal2", "Metal3")
-wiring.hwire("CB", "Metal3", tail_gate_x, cb_x, cb_y)
-wiring.via("CB", cb_x, cb_y, "Metal2", "Metal3")
-copy_low, copy_high = copy.span()
-wiring.vwire("CB", "Metal2", cb_x, cb_y, copy_low)
-wiring.via("CB", cb_x, copy_low, "Metal1", "Metal2")
-wiring.via("CB", dummy_low.terminals[3], dummy_middle, "Metal1", "Metal3")
-wiring.via("CB", cb_x, dummy_middle, "Metal2", "Metal3")
-wiring.hwire("CB", "Metal3", cb_x, dummy_low.terminals[3], dummy_middle)
-
-# Tie the MBP sources and the tap to the latch well ring, the far MBP2 source over the drain's via
-ring_y = snap(well.top - TAP / 2)
-wiring.via("VDDD", vddd_x, ring_y, "Metal1", "Metal2")
-wiring.vwire("VDDD", "Metal2", vddd_x, ring_y, copy_high)
-for x in (vddd_x, far_source):
-    wiring.via("VDDD", x, copy_high, "Metal1", "Metal2")
-wiring.hwire("VDDD", "Metal2", vddd_x, far_source, copy_high)
-wiring.vwire("VDDD", "Metal1", vddd_x, copy.top - 0.1, pdiode_row.y + 0.1)
-wiring.vwire("VDDD", "Metal1", vddd_x, pdiode_row.top - 0.1, tap_y + 0.1)
-
-# Route PB from the MBP1 drain and the MBP gates over to the MBR drain
-reference_y = middle(reference_row.span())
-pdiode_y = middle(pdiode_row.span())
-pb_track = max(reference_y, pb_y)
-wiring.vwire("PB", "Metal1", pb_x, pb_y, pdiode_row.y + 0.1)
-wiring.via("PB", pb_x, pdiode_y, "Metal1", "Metal2")
-wiring.vwire("PB", "Metal2", pb_x, pb_y, max(pb_track, pdiode_y))
-wiring.via("PB", pb_x, pb_track, "Metal2", "Metal3")
-wiring.hwire("PB", "Metal3", reference_row.terminals[1], pb_x, pb_track)
-if pb_track == reference_y:
-    wiring.via("PB", reference_row.terminals[1], pb_track, "Metal1", "Metal3")
-else:
-    wiring.via("PB", reference_row.terminals[1], reference_y, "Metal1", "Metal2")
-    wiring.vwire("PB", "Metal2", reference_row.terminals[1], reference_y, pb_track)
-    wiring.via("PB", reference_row.terminals[1], pb_track, "Metal2", "Metal3")
-
-# Bring NBIAS in from the left edge to the MBR bar, over the dummies' bar
-wiring.vwire("NBIAS", "Metal2", nbias_x, nbias_y, reference_bar_y)
-wiring.via("NBIAS", nbias_x, nbias_y, "Metal2", "Metal3")
-
-# Run the track past PIN_REACH far enough that the top plate's stack keeps clear of the modulator's IBIAS riser
-plate_stack_x = snap(max(nbias_x, PIN_REACH + STACK_CLEARANCE))
-wiring.hwire("NBIAS", "Metal3", ring.left + PAD_HALF_WIDTH, plate_stack_x, nbias_y)
+wiring.vwire("NBIAS", "Metal2", nbias_x, tail_bars[0], tail_bars[-1])
+wiring.via("NBIAS", nbias_x, tail_bars[-1], "Metal2", "Metal3")
+wiring.hwire("NBIAS", "Metal3", ring.left + PAD_HALF_WIDTH, nbias_x, tail_bars[-1])
 
 # Take the inputs out to the right
 for net, y in (("INN", inn_y), ("INP", inp_y)):
     wiring.via(net, xc, y, "Metal2", "Metal3")
     wiring.hwire(net, "Metal3", xc, ring.right - PAD_HALF_WIDTH, y)
 print("comparator.py: routed the latch, the preamplifier and the tail")
-
-# Place MBC in the upper right corner, its Metal5 plate over the ring
-plate_right, plate_top = snap(ring.right - PLATE_INSET), snap(ring.top - PLATE_INSET)
-mim_right, mim_top = snap(plate_right - PLATE_MARGIN), snap(plate_top - PLATE_MARGIN)
-mim_left, mim_bottom = snap(mim_right - plate_w), snap(mim_top - plate_l)
-plate = (snap(mim_left - PLATE_MARGIN), snap(mim_bottom - PLATE_MARGIN), plate_right, plate_top)
-if plate[0] < plate_stack_x + TOP_PAD + PLATE_CLEARANCE or plate[1] < 0:
-    sg13.fail(f"comparator.py: MBC of {plate_w:g} x {plate_l:g} um does not fit between the NBIAS stack and the "
-              f"cell's upper right corner")
-if not mim_bottom + TOP_PAD <= nbias_y <= mim_top - TOP_PAD:
-    sg13.fail(f"comparator.py: the NBIAS track at y = {nbias_y:.2f} um runs past MBC, which spans "
-              f"{mim_bottom:.2f} to {mim_top:.2f} um")
-drawing.place("cmim", {"w": um(plate_w), "l": um(plate_l)}, mim_left, mim_bottom)
-drawing.box("Metal5", *plate)
-
-# Tie the bottom plate to the ring's top side, clear of the modulator's risers on the right
-tie_y = snap(ring.top - TAP / 2)
-tie_xs = [snap(mim_left + PLATE_TIE_INSET + index * TIE_PITCH) for index in range(TIE_COUNT)]
-for x in tie_xs:
-    drawing.via(x, tie_y, "Metal1", "Metal5", columns=2, rows=2)
-
-# Bring the top plate down to the NBIAS track
-wiring.via("NBIAS", plate_stack_x, nbias_y, "Metal3", "TopMetal1")
-for layer in ("Metal3", "Metal4"):
-    wiring.box("NBIAS", layer, plate_stack_x - LOW_PAD, nbias_y - LOW_PAD, plate_stack_x + LOW_PAD, nbias_y + LOW_PAD)
-wiring.box("NBIAS", "TopMetal1", plate_stack_x - TOP_PAD, nbias_y - TOP_PAD, mim_left + TOP_OVERLAP, nbias_y + TOP_PAD)
-print(f"comparator.py: placed MBC as a {plate_w:g} x {plate_l:g} um MIM at ({mim_left:.2f}, {mim_bottom:.2f}), "
-      f"tied to VSS at {len(tie_xs)} places")
 
 # Stack the buffer rows under the well ring, NMOS beside the latch NMOS
 device_width = snap(buffer_n[1] + 2 * sg13.GATE_OFFSET)
@@ -573,10 +342,8 @@ gap_y = snap((nmos_top + pmos_y) / 2)
 contact_y = snap(nmos_y - 0.3)
 output_y = snap(pmos_y + buffer_p[0] / 2)
 
-# Place MB3 outside MB1, with the output via's Metal2 patch 0.4 um clear of the PP trunk, and MB1's source strap
-# clear of the MS0 gate contact
-outer_x = snap(min(mirror(trunk) - 0.65 - sg13.TERMINAL_OFFSET,
-                   clock_x - matched.CONTACT_HALF_WIDTH - 0.26 - sg13.TERMINAL_OFFSET - 0.21 - device_width))
+# Place MB3 outside MB1, with the output via's Metal2 patch 0.4 um clear of the PP trunk
+outer_x = snap(mirror(trunk) - 0.65 - sg13.TERMINAL_OFFSET)
 inner_x = snap(outer_x + device_width + 0.21)
 outer_gate = (snap(outer_x + sg13.GATE_OFFSET), snap(outer_x + sg13.GATE_OFFSET + buffer_n[1]))
 inner_gate = (snap(inner_x + sg13.GATE_OFFSET), snap(inner_x + sg13.GATE_OFFSET + buffer_n[1]))
@@ -585,7 +352,7 @@ middle_strip = snap(inner_x + device_width - sg13.TERMINAL_OFFSET)
 supplies = (snap(outer_x + device_width - sg13.TERMINAL_OFFSET), snap(inner_x + sg13.TERMINAL_OFFSET))
 middle_contact = snap(outer_gate[1] + 0.13)
 input_contact = snap(inner_gate[1] + 0.13)
-tongue = (snap(min(well.left - 0.3, outer_x - WELL_ENCLOSURE)), snap(inner_x + device_width + 0.31))
+tongue = (snap(well.left - 0.3), snap(inner_x + device_width + 0.31))
 
 # Check the clearances that the buffer rows assume
 if tongue[1] + 0.31 > nchain.x:
@@ -594,8 +361,6 @@ if supplies[1] + 0.08 + 0.18 > clock_x - matched.CONTACT_HALF_WIDTH:
     sg13.fail("comparator.py: a buffer source strap meets the MS0 gate contact")
 if nmos_top > well_y - NBL_CLEARANCE:
     sg13.fail("comparator.py: the buffer NMOS are too near the well ring's nBuLay")
-if outer_x - WELL_ENCLOSURE - WELL_SPACE < tail_rows[0].right:
-    sg13.fail("comparator.py: the buffer PMOS well reaches the side rows of MT")
 gate_loads = defaultdict(list)
 
 
@@ -660,7 +425,7 @@ for first, second in (("SN", "SP"), ("BN", "BP"), ("OUTN", "OUTP"), ("LN", "LP")
 # Label the ports
 drawing.label("VSS", ring.left + TAP / 2, ring.center().y)
 drawing.label("VDDD", well.right - TAP / 2, well.center().y)
-drawing.label("NBIAS", ring.left + 0.3, nbias_y, "Metal3")
+drawing.label("NBIAS", ring.left + 0.3, tail_bars[-1], "Metal3")
 for net, y in (("INP", inp_y), ("INN", inn_y), ("CLK", clk_y)):
     drawing.label(net, ring.right - 0.3, y, "Metal3")
 drawing.label("OUTN", output_strip, output_y, "Metal3")

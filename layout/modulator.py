@@ -37,12 +37,6 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 SWITCHES = ["SWT", "SWTN", "SWP", "SWPN", "SWF", "SWFN"]
 # IBIAS rises this far inside the OTA and the comparator
 BIAS_INSET = 3.0
-# IBIAS crosses the rotation lines in Metal5 this far past their outer tracks, over a VSS Metal4 shield this wide
-CROSSING_LEAD = 0.8
-SHIELD_WIDTH = 3.0
-SHIELD_SPACE = 0.25
-# Metal4 pad of 0.29 um width that meets the Metal4 area (M4.d)
-PAD_LENGTH = 0.52
 
 
 def fail(message):
@@ -298,30 +292,6 @@ def track_via(pin, x, y):
     return best[1]
 
 
-def shield_tie(shield, ground):
-    """A Via3 from the ground's Metal3 up to a shield, with both pads inside them, nearest to the shield's centre."""
-    others = (layer_region("Metal3") - ground).merged()
-    centre = shield.bbox().center().to_dtype(0.001)
-    best = None
-    for polygon in (ground & shield).each():
-        box = polygon.bbox().to_dtype(0.001)
-        for index in range(int(box.width() / 0.05) + 1):
-            point = (snap(box.left + index * 0.05), snap(box.center().y))
-            pad = pya.Region(pya.Box(dbu(point[0] - PAD_HALF_WIDTH), dbu(point[1] - sg13.PAD_HALF_HEIGHT),
-                                     dbu(point[0] + PAD_HALF_WIDTH), dbu(point[1] + sg13.PAD_HALF_HEIGHT)))
-            if not (pad - ground).is_empty() or not (pad - shield).is_empty():
-                continue
-            if not (others & pad.sized(dbu(sg13.METAL_SPACE))).is_empty():
-                continue
-            distance = math.hypot(point[0] - centre.x, point[1] - centre.y)
-            if best is None or distance < best[0]:
-                best = (distance, point)
-    if best is None:
-        return None
-    via(best[1], "Metal3", "Metal4")
-    return best[1]
-
-
 def spots(region):
     """Candidate centres in a region: vertices and box centres of its polygons."""
     found = []
@@ -465,72 +435,7 @@ for pin in (ibias, nbias):
                   dbu(bias_x + PAD_HALF_WIDTH), dbu(pin.y + sg13.PAD_HALF_HEIGHT))
     if not (pya.Region(pad) - net_shape(pin)).is_empty():
         fail(f"the {pin.net} track ends before {BIAS_INSET} um into its cell, where IBIAS rises")
-
-# Find the rotation line tracks under the riser, grouped where their crossings would overlap
-half = SHIELD_WIDTH / 2
-column = pya.Region(pya.Box(dbu(bias_x - half), dbu(ibias.y), dbu(bias_x + half), dbu(nbias.y)))
-crossed = pya.Region()
-for net in SWITCHES:
-    crossed += net_shape(ota.pin(net, ["left"])) & column
-zones = sorted((polygon.bbox().to_dtype(0.001) for polygon in crossed.sized(0, dbu(CROSSING_LEAD), 2).merged().each()),
-               key=lambda box: box.bottom)
-
-# Keep the Metal5 crossings off the VDDA rail, which is drawn later over the OTA's well ring
-ring = net_shape(ota.pin("VDDA")).bbox().to_dtype(0.001)
-supply_y = snap(ring.top - 0.5)
-reach = RAIL / 2 + sg13.METAL_SPACE + sg13.PAD_HALF_HEIGHT
-rail = (supply_y - reach, supply_y + reach)
-
-# Take IBIAS over each group in Metal5, starting at the OTA's IBIAS track when the group is close to it
-points, layers, crossings = [(bias_x, ibias.y)], [], []
-for zone in zones:
-    low, high = snap(zone.bottom), snap(zone.top)
-    if low < ibias.y + 2 * CROSSING_LEAD:
-        low = ibias.y
-    if rail[0] < high and low < rail[1]:
-        low = snap(rail[1] + 0.05)
-    if low > zone.bottom + CROSSING_LEAD - SHIELD_SPACE or rail[0] < high < rail[1] or high > nbias.y:
-        fail(f"no room to take IBIAS over the rotation lines at y = {zone.bottom + CROSSING_LEAD:.2f} um in Metal5")
-    if low > points[-1][1]:
-        points.append((bias_x, low))
-        layers.append("Metal4")
-    points.append((bias_x, high))
-    layers.append("Metal5")
-    crossings.append((low, high))
-points.append((bias_x, nbias.y))
-layers.append("Metal4")
-route(points, layers, start="Metal3", end="Metal3")
-
-# Give the Metal4 pad of a stack from the IBIAS track straight up to Metal5 its minimum area, below the crossing
-if layers[0] == "Metal5":
-    drawing.box("Metal4", bias_x - PAD_HALF_WIDTH, snap(ibias.y + sg13.PAD_HALF_HEIGHT - PAD_LENGTH),
-                bias_x + PAD_HALF_WIDTH, ibias.y + sg13.PAD_HALF_HEIGHT)
-
-# Shield the riser with VSS Metal4 under each crossing and along its left side
-# Magic couples parallel Metal4 edges up to 8 um apart, so without the guard the riser took about 0.2 fF from the
-# jog columns of the rotation lines, 3 to 7 um to its left.
-areas = {(low, high): pya.Region(pya.Box(dbu(bias_x - half), dbu(low), dbu(bias_x + half), dbu(high)))
-         for low, high in crossings}
-guard_bottom = ibias.y + sg13.PAD_HALF_HEIGHT - PAD_LENGTH
-guard_right = bias_x - PAD_HALF_WIDTH - SHIELD_SPACE
-guard = pya.Region(pya.Box(dbu(bias_x - half), dbu(guard_bottom), dbu(guard_right), dbu(nbias.y)))
-shield = (sum(areas.values(), guard) - layer_region("Metal4").sized(dbu(SHIELD_SPACE))).merged()
-if not (guard - shield).is_empty():
-    fail("other Metal4 breaks the VSS guard beside the IBIAS riser")
-for polygon in shield.each():
-    drawing.top.shapes(drawing.layer("Metal4")).insert(polygon)
-
-# Tie the shield under each crossing to a VSS track of the OTA
-ground = net_metal(ota.pin("VSS"), "Metal3")
-for (low, high), area in areas.items():
-    inner = half - SHIELD_SPACE
-    over = pya.Region(pya.Box(dbu(bias_x - inner), dbu(low), dbu(bias_x + inner), dbu(high)))
-    if not ((crossed & over) - shield).is_empty():
-        fail(f"the VSS shield under IBIAS at y = {low:.2f} to {high:.2f} um leaves a rotation line open")
-    if shield_tie(shield & area, ground) is None:
-        fail(f"no VSS track of the OTA under the IBIAS shield at y = {low:.2f} to {high:.2f} um")
-crossed_at = ", ".join(f"{low:.2f} to {high:.2f}" for low, high in crossings)
-print(f"modulator.py: took IBIAS over the rotation lines in Metal5 at y = {crossed_at} um, over VSS shields")
+route([(bias_x, ibias.y), (bias_x, nbias.y)], ["Metal4"], start="Metal3", end="Metal3")
 
 # Route VMEM from the OTA output to the capacitor's lower right corner
 vout = ota.pin("VOUT", ["right"])
@@ -647,6 +552,8 @@ drawing.label("VDDD", 0.3, rail_y, "Metal5")
 
 # Join the OTA's well ring to a VDDA rail over its upper side, out to the left edge
 tap = ota.pin("VDDA")
+ring = net_shape(tap).bbox().to_dtype(0.001)
+supply_y = snap(ring.top - 0.5)
 ends = []
 for index in range(int(ring.width() / BRIDGE_PITCH) + 1):
     x, y = tap_stack(tap, ring.left + 1 + index * BRIDGE_PITCH, supply_y, "Metal5")

@@ -188,34 +188,6 @@ refused = 0.345
 drawn = 0.35
 says = "comparator.py: comparator.devices.buffer_pmos w 0.345 um is below 0.35 um"
 
-# MBN needs the width of a bias dummy finger, so no single value draws the dummies at their finger limit
-[[limit]]
-cell = "comparator"
-paths = ["comparator.devices.bias_dummy.w"]
-refused = 1.56
-says = "comparator.py: comparator.devices.bias_dummy finger w/ng 0.39 um is below 0.4 um"
-
-[[limit]]
-cell = "comparator"
-paths = ["comparator.devices.bias_dummy.l"]
-refused = 0.62
-drawn = 0.63
-says = "comparator.py: comparator.devices.bias_dummy l 0.62 um is below 0.63 um"
-
-[[limit]]
-cell = "comparator"
-paths = ["comparator.devices.bias_reference.w"]
-refused = 0.39
-drawn = 0.4
-says = "comparator.py: comparator.devices.bias_reference w 0.39 um is below 0.4 um"
-
-[[limit]]
-cell = "comparator"
-paths = ["comparator.devices.bias_pcopy.w"]
-refused = 1.23
-drawn = 1.24
-says = "comparator.py: comparator.devices.bias_pcopy finger w/ng 0.615 um is below 0.62 um"
-
 # Membrane capacitor
 [[limit]]
 cell = "cmem"

@@ -3,14 +3,8 @@
 * Preamplifier and StrongARM latch
 * {{ generated }}
 .subckt comparator VDDD VSS INP INN CLK OUTP OUTN NBIAS
-* the OTA reference, decoupled, and the comparator's own bias branch copied from it
-XMBC NBIAS VSS cap_cmim w={{ um(d.bias_decap.w) }} l={{ um(d.bias_decap.l) }}
-{{ mos("MBR", "PB", "NBIAS", "VSS", "VSS", d.bias_reference) -}}
-{{ mos("MBP1", "PB", "PB", "VDDD", "VDDD", d.bias_pdiode) -}}
-{{ mos("MBP2", "CB", "PB", "VDDD", "VDDD", d.bias_pcopy) -}}
-{{ mos("MBN", "CB", "CB", "VSS", "VSS", d.bias_ndiode) -}}
-* preamplifier
-{{ mos("MT", "TAIL", "CB", "VSS", "VSS", d.pre_tail) -}}
+* preamplifier, biased from the OTA reference
+{{ mos("MT", "TAIL", "NBIAS", "VSS", "VSS", d.pre_tail) -}}
 {{ mos("M1", "PN", "INP", "TAIL", "VSS", d.pre_input) -}}
 {{ mos("M2", "PP", "INN", "TAIL", "VSS", d.pre_input) -}}
 {{ mos("ML1", "PN", "PN", "VDDD", "VDDD", d.pre_diode) -}}

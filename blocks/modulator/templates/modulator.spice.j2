@@ -5,7 +5,7 @@
 * integrator
 XOTA VDDA VSS VINP VINN IBIAS VMEM SWT SWTN SWP SWPN SWF SWFN ota
 XCMEM VMEM VSS cmem
-* comparator, its bias copied from the OTA reference
+* comparator, biased from the OTA reference
 XCOMP VDDD VSS VMEM VTH CLK DECP DECN IBIAS comparator
 * decision hold, spike and reset
 XHOLD VDDD VSS DECN DECP FIRE FIREN srlatch

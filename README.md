@@ -24,8 +24,6 @@ Other targets that you can use while working:
 | `make layout` | `build/gds/*.gds` |
 | `make extract` | `build/pex/*.spice` |
 
-Studies outside CI run with `signoff sim` on their own configurations, which include `signoff/modulator.toml`. `signoff/modulator-study.toml` adds the clocked OTA offset, the spike rate at 30 mV over mismatch and a transient of 10000 clock periods (`long_transient`), and `signoff/modulator-crossings.toml` adds the two hot crossings at 1.14 V with bcs passives, for example `signoff sim signoff/modulator-crossings.toml spike_rate --corner ss_hot_bcs --at vin=150m`.
-
 ## Scoring a sizing
 
 `kokif evaluate modulator` renders the block's cells from `blocks/modulator/sizing.toml` (or the file given with `--sizing`), runs kokif's own benches from `blocks/modulator/templates/` at tt, ss and ff in batch ngspice, and prints every row of the specification with its worst value, the corner that bound it and its margin. A failed run or a missing figure counts as a missed row, never as a zero. `--json FILE` writes the same table as JSON. Bench levels (VRST, Vref and the clock) come from the `[conditions]` table of `block.toml` and the corner's supply.
