@@ -63,7 +63,8 @@ test-benches: $(PYTEST) netlists
 test-slow: $(PYTEST) netlists
 	$(PYTEST) -v -s -p no:cacheprovider -m slow tests
 
-signoff: all
+# Sign-off reads the netlists and layouts and extracts them itself
+signoff: netlists layout
 	signoff run signoff/modulator.toml
 
 check: all test signoff

@@ -1,4 +1,4 @@
-* Comparator input offset by a trim search on VMEM over the whole supply
+* Comparator input offset by a trim search on VMEM around VTH
 .include ../cells/ota.spice
 .include ../cells/cmem.spice
 .include ../cells/comparator.spice
@@ -28,7 +28,6 @@ XDUT vdda vddd 0 vinp vinn vmem vth ibias clk rstn spike vmem modulator
 .control
 set num_threads=1
 * keep the search state in the constant plot, which every later analysis can see
-let supply = 0
 let threshold = 0
 let low = 0
 let high = 0
@@ -37,16 +36,21 @@ let step = 0
 tran 1n 2n
 let spike_at_op = v(spike)[0]
 print spike_at_op
-let supply = v(vddd)[0]
 let threshold = v(vth)[0]
-let high = supply
-* bisect until the bracket is under 50 uV, which takes 15 steps over the supply
-while step < 15
+let low = threshold - 30m
+let high = threshold + 30m
+
+* Bisect a 60 mV window around VTH until the bracket is under 50 uV, which takes 11 steps. An
+* offset beyond 30 mV in any of the 40 samples fails the 3-sigma row whatever the others give, so
+* a clipped sample never passes sign-off. Each step reads the decision 8 ns after the first rising
+* clock edge, at 50 ns, which follows an operating point with VMEM already applied, so the
+* preamplifier has settled (page Comparator, section Benches)
+while step < 11
   let middle = 0.5 * (low + high)
   alter VMEM dc = $&middle
-  tran 50p 160n 0 1n
-  meas tran outn_late find v(xdut.decn) at=158n
-  meas tran outp_late find v(xdut.decp) at=158n
+  tran 50p 60n 0 1n
+  meas tran outn_late find v(xdut.decn) at=58n
+  meas tran outp_late find v(xdut.decp) at=58n
   if outn_late < outp_late
     let high = middle
   else
@@ -54,7 +58,7 @@ while step < 15
   end
   let step = step + 1
 end
-* a trip point against either rail means the offset is at least that large, so it is clipped there
+* a trip point at either end of the window means the offset is at least 30 mV, and it is clipped there
 let offset_mv = 1000 * (0.5 * (low + high) - threshold)
 print offset_mv
 .endc

@@ -29,20 +29,41 @@ VRSTN rstn 0 {vdd}
 XDUT vdda vddd 0 vinp vinn vswitch vth ibias clk rstn spike vmem modulator
 
 * The rotation state: bits b2, b3 and b4 drive SWP, SWT and SWF from flip-flops 5, 3 and 6 of
-* the divider. Each flip-flop's state is given to its master node MA and slave node SA; the initial
-* operating point of a transient holds them there and solves the rest. With its clock low a
-* flip-flop's master holds Q and its slave follows, so MA = Q; with its clock high the master follows
-* D = QN, so MA = QN. SA is QN in both cases. Each flip-flop is clocked by the Q of the one before,
-* and flip-flops 0, 1, 2 and 4 hold 0.
-.param b2=0 b3=0 b4=0
-.ic v(xdut.xrot.xdiv0.ma)=0 v(xdut.xrot.xdiv0.sa)={vdd} v(xdut.xrot.xdiv1.ma)=0 v(xdut.xrot.xdiv1.sa)={vdd}
-.ic v(xdut.xrot.xdiv2.ma)=0 v(xdut.xrot.xdiv2.sa)={vdd}
-.ic v(xdut.xrot.xdiv3.ma)={vdd * b3} v(xdut.xrot.xdiv3.sa)={vdd * (1 - b3)}
-.ic v(xdut.xrot.xdiv4.ma)={vdd * b3} v(xdut.xrot.xdiv4.sa)={vdd}
-.ic v(xdut.xrot.xdiv5.ma)={vdd * b2} v(xdut.xrot.xdiv5.sa)={vdd * (1 - b2)}
-.ic v(xdut.xrot.xdiv6.ma)={vdd * (b2 ? 1 - b4 : b4)} v(xdut.xrot.xdiv6.sa)={vdd * (1 - b4)}
+* the divider. Each flip-flop's state is forced on its master node MA and slave node SA through a
+* 1 Ohm switch that opens at 0.5 ns, so the operating point that starts each transient holds them
+* there and solves the rest, and the 20 ns after show that the flip-flops hold on their own. With
+* its clock low a flip-flop's master holds Q and its slave follows, so MA = Q; with its clock high
+* the master follows D = QN, so MA = QN. SA is QN in both cases. Each flip-flop is clocked by the Q
+* of the one before, and flip-flops 0, 1, 2 and 4 hold 0. The control section sets the forcing
+* sources for each state with alter, which needs no new parse of the netlist.
+.model forcing sw vt=0.6 vh=0.1 ron=1 roff=1e15
+VRELEASE release 0 pwl(0 1.2 0.5n 1.2 0.6n 0)
+VB2 b2 0 0
+VB3 b3 0 0
+VB4 b4 0 0
+BF3MA f3ma 0 V = v(vddd) * v(b3)
+BF3SA f3sa 0 V = v(vddd) * (1 - v(b3))
+BF5MA f5ma 0 V = v(vddd) * v(b2)
+BF5SA f5sa 0 V = v(vddd) * (1 - v(b2))
+BF6MA f6ma 0 V = v(vddd) * (v(b2) * (1 - v(b4)) + (1 - v(b2)) * v(b4))
+BF6SA f6sa 0 V = v(vddd) * (1 - v(b4))
+SF0MA xdut.xrot.xdiv0.ma 0 release 0 forcing
+SF0SA xdut.xrot.xdiv0.sa vddd release 0 forcing
+SF1MA xdut.xrot.xdiv1.ma 0 release 0 forcing
+SF1SA xdut.xrot.xdiv1.sa vddd release 0 forcing
+SF2MA xdut.xrot.xdiv2.ma 0 release 0 forcing
+SF2SA xdut.xrot.xdiv2.sa vddd release 0 forcing
+SF3MA xdut.xrot.xdiv3.ma f3ma release 0 forcing
+SF3SA xdut.xrot.xdiv3.sa f3sa release 0 forcing
+SF4MA xdut.xrot.xdiv4.ma f3ma release 0 forcing
+SF4SA xdut.xrot.xdiv4.sa vddd release 0 forcing
+SF5MA xdut.xrot.xdiv5.ma f5ma release 0 forcing
+SF5SA xdut.xrot.xdiv5.sa f5sa release 0 forcing
+SF6MA xdut.xrot.xdiv6.ma f6ma release 0 forcing
+SF6SA xdut.xrot.xdiv6.sa f6sa release 0 forcing
 * the spike flip-flop holds 0, as it does between firings
-.ic v(xdut.xff.ma)=0 v(xdut.xff.sa)={vdd}
+SFFMA xdut.xff.ma 0 release 0 forcing
+SFFSA xdut.xff.sa vddd release 0 forcing
 
 .control
 set num_threads=1
@@ -54,10 +75,9 @@ while state < 8
   let bit2 = state % 2
   let bit3 = floor(state / 2) % 2
   let bit4 = floor(state / 4)
-  alterparam b2 = $&bit2
-  alterparam b3 = $&bit3
-  alterparam b4 = $&bit4
-  reset
+  alter VB2 dc = $&bit2
+  alter VB3 dc = $&bit3
+  alter VB4 dc = $&bit4
   * the operating point is the transient's first point; 20 ns on show that the flip-flops hold
   tran 1n 20n
   let last = length(time) - 1

@@ -60,6 +60,7 @@ let applied = 0
 let reference = 0
 let expected = 0
 let finish = 0
+let half = 0
 
 * Zero-input transconductance with the membrane node held at mid-range. RSTN rises from low in
 * ten steps at each trim, and the last step is kept: a lone operating point with RSTN high leaves
@@ -96,16 +97,28 @@ let applied = v(vinp)[10] - v(vinn)[10]
 let reference = v(vth)[10] - v(vrst)[10]
 let expected = capacitance * reference / (gm * applied)
 let finish = 250n + 1.2 * expected + 1u
+let half = 0.5 * v(vddd)[10]
 
 * one firing period from the release of RSTN with the membrane node free and the wobble off
 alter RFORCE = 1e12
 alter VHOLD dc = 0
 alter VCLOCKING dc = 1
 alter VWOBBLE sin = [ 0 0 1meg 300n ]
+
+* Pause where SPIKE rises and go on for 200 ns, which covers its fall one clock period later and
+* the 5 ns after it. Without the pause every run went on to the stop time, about a fifth of its
+* transient. A run whose SPIKE never rises still ends at the stop time.
+stop when v(spike) > $&half
 tran 0.1n $&finish 0 10n
+let fired = time[length(time) - 1]
+if fired < finish - 1n
+  let until = fired + 200n
+  delete all
+  stop when time > $&until
+  resume
+end
 let spike_at_op = v(spike)[0]
 print spike_at_op
-let half = 0.5 * v(vddd)[0]
 meas tran released when v(rstn)=$&half rise=1
 meas tran spike_up when v(spike)=$&half rise=1
 meas tran spike_down when v(spike)=$&half fall=1

@@ -178,10 +178,15 @@ Benches
 edge to the winning output falling through half the supply. A decision the
 wrong way prints 100 ns, which fails the row.
 
-``benches/offset.sp`` bisects VMEM over the whole supply, 15 times, reading
-the decision 8 ns after the second rising edge. A trip point against a rail
-is printed as the rail minus VTH, so that a grossly unbalanced comparator
-gives a large offset and not a failed run.
+``benches/offset.sp`` bisects VMEM over a 60 mV window around VTH, 11
+times, reading the decision 8 ns after the first rising edge, which comes
+50 ns after an operating point with VMEM applied. Reading the second edge
+instead gave the same offsets over twelve seeds but one, which moved by one
+step of the search (page Integrate-and-fire modulator, run "first edge"). A
+trip point at either end of the window is printed as plus or minus 30 mV, so
+that a grossly unbalanced comparator gives a clipped offset and not a failed
+run.
+One such sample among 40 fails the 3-sigma row whatever the others give.
 
 ``benches/comparator_fast.sp`` runs a 100 MHz clock with VMEM alternating
 between VTH plus and minus 1 mV at every falling edge, and judges ten

@@ -181,9 +181,10 @@ names another commit.
      - medium
      - The trim search spans the supply and prints a clipped offset instead
        of failing.
-     - ``benches/offset.sp`` bisects over the whole supply. The
-       unbalanced-pair ``[[fault]]`` is not built yet, and its run in CI
-       comes with the input-pair fault of step 7.
+     - ``benches/offset.sp`` bisects a 60 mV window around VTH and
+       prints an offset beyond it as plus or minus 30 mV, which fails the
+       3-sigma row. The unbalanced-pair ``[[fault]]`` is not built yet, and
+       its run in CI comes with the input-pair fault of step 7.
    * - 9
      - Scoring cannot run the detector
      - Every detector row is a stretch row, so no row is binding,
@@ -330,6 +331,12 @@ names another commit.
        to 25 pA, about 0.24 mV at ss, as its share of the row.
      - Row ``ota_input_offset`` in every sign-off run, and the
        ``zero_input_current`` row and its ``[[goal]]`` at 25 pA.
+   * - 18
+     - VRST and VTH had no stated source impedance, RSTN no power-up hold
+     - Raised after sign-off: a resistive divider as source shortens intervals
+     - medium
+     - The modulator's Ports table states both
+     - Not covered by any bench
 
 Later changes
 -------------

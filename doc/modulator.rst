@@ -34,19 +34,27 @@ Ports
    * - VINP, VINN
      - differential input around VRST
    * - VRST
-     - reset level and input common mode, 0.6 V
+     - reset level and input common mode, 0.6 V, from a source of at most 1 kOhm
    * - VTH
-     - threshold, VRST + 65 mV
+     - threshold, VRST + 65 mV, from a source of at most 1 kOhm
    * - IBIAS
      - 25 nA reference current sunk into the pin, shared by the OTA and the comparator
    * - CLK
      - 10 MHz sampling clock
    * - RSTN
-     - low holds VMEM at VRST and clears the flip-flop
+     - low holds VMEM at VRST and clears the flip-flop. Hold it low after power-up until IBIAS has settled.
    * - SPIKE
      - high for one clock period per firing
    * - VMEM
      - membrane node, for observation and forcing
+
+Each firing returns the membrane charge through VRST within one clock
+period, so a larger source resistance leaves VMEM above VRST when the switch
+opens and shortens the next interval.
+
+After power-up only the 25 nA reference charges the bias node, so the
+modulator does not integrate until IBIAS has settled. The start-up time has
+not been characterised.
 
 Membrane capacitor
 ------------------
@@ -142,7 +150,14 @@ without mismatch and is met. The run of seed 6 at ss stopped at 18.5 us
 with ngspice's "timestep too small" on node IBIAS, the stall that the
 options of ``signoff/modulator.toml`` were chosen against. It has not been
 run again, and whether the firing period's trtol of 20 has a part in it is
-not known. The cross-check of ``tests/test_offset_cross_check.py`` (one seed, the
+not known. Without mismatch on the committed schematics, at tt and 150 mV,
+``benches/spike_rate.sp`` and kokif's ``spike_rate`` template both stop the
+same way at the rising clock edge at 16.0 us, before the first firing, with
+IBIAS within 0.2 mV of 0.1914 V since 1 us. With the clock delayed by 1 ns
+the hand bench stops at 15.701 us, again at a rising edge. Sign-off's runs on
+the extracted block do not stop there. These are the runs "schematic stop",
+``ngspice -b`` of the two decks on the cells of commit 233710c.
+The cross-check of ``tests/test_offset_cross_check.py`` (one seed, the
 rotation held in one state, on the schematic) runs outside CI as ``make
 test-slow``. In its run on the design of commit 91a9301, state 5
 of seed 8 held 643.6 pA, -5.65 mV at the input, so the rate at 30 mV should
@@ -155,12 +170,13 @@ Sign-off
 --------
 
 The figures below are from the clean-clone CI run at commit 9240249
-(``.ci/run``, which ends with ``signoff run signoff/modulator.toml``), on
+(``.ci/run``, which runs ``signoff run signoff/modulator.toml`` whole), on
 sign-off's Magic extraction of the modulator, because sign-off refuses the
 klayout-pex netlist (see ``signoff/pending``). That run ended with SIGNOFF
 PASS in 2923 s on eight cores. Every binding row is met, and the fault
 ``short_degeneration`` failed ``ota_gm_linearity`` as it must. The ENOB row
 has no bench yet, and the 100 MHz and area stretch rows are missed.
+The benches drive VRST, VTH and IBIAS from ideal sources.
 
 .. list-table::
    :header-rows: 1
@@ -236,6 +252,10 @@ applying one netlist's draws to the other moved each offset by only 0.23 mV
 the device draws put the true sigma near 2.5 mV, led by the preamplifier
 pair (1.9 mV) and the latch input pair divided by the preamplifier gain
 (1.2 mV).
+
+At the fast and hot crossing (ff, 85 C) the spike-rate row fails at 120 mV
+and 150 mV with VRST and VTH each driven through 1 kOhm. The other crossings
+have not been run after extraction.
 
 Simulation cost
 ---------------
@@ -334,6 +354,18 @@ SWP line coupled into the mirror nodes (OTA page, section Rotation rate).
      - 5 us and 10 us clocked windows of the ss, 30 mV ``spike_rate`` deck, extracted and on the schematic, with ``rusage all``; the cost per period is the difference of the two lengths
    * - options
      - the ff, 150 mV and the tt, 30 mV ``spike_rate`` decks of a local ``signoff run signoff/modulator.toml`` on the layout of commit 48ca469, each run whole in ``ngspice -b`` with the options of the table in place of the bench's
+   * - windows
+     - the tt, 150 mV ``spike_rate`` deck of the clean-clone CI run at commit 1a132e7 with its firing period cut to 3 us and to 6 us, one run at a time with ``rusage all``; the cost per period is the difference of the two lengths
+   * - pause
+     - the tt, 150 mV ``spike_rate`` and ``power`` decks of the same CI run, each run whole in ``ngspice -b`` before and after the change; the ``spike_rate`` figures before the change are that CI run's own
+   * - window
+     - the ``offset`` deck before and after the change, on the extracted block of the clean-clone build at commit 478bb92 at tt with seeds 3 and 7, each run whole in ``ngspice -b`` beside a sign-off run
+   * - divider
+     - the tt, 150 mV ``spike_rate`` deck on the committed schematics with its firing period cut to 6 us, with the rotator as drawn, with its clock input tied to VSS, and replaced by six sources at fixed levels
+   * - forcing
+     - the ``ota_offset`` deck of the clean-clone CI run at commit 32420fb at tt, seed 1, run whole in ``ngspice -b`` with the states set by initial conditions and by switches; and ``tests/test_ota_offset.py::test_template_matches_the_hand_bench`` (ss, seed 1, schematic) before and after the change
+   * - first edge
+     - the ``offset`` decks of the same CI run at tt, seeds 1 to 12, run whole in ``ngspice -b`` with the decision read at the first rising edge; the figures at the second edge are that CI run's own
 
 .. list-table:: CI budget (clean-clone CI run at commit 9240249, eight cores)
    :header-rows: 1
@@ -379,11 +411,92 @@ ended 55 s inside the 30-minute limit that sign-off gives a run, so
 ``spike_rate`` now has 50 minutes (``minutes = 50`` in
 ``signoff/modulator.toml``). Sign-off starts its runs after those of
 ``ota_dc`` and ``ota_offset``, about five minutes into the sign-off run,
-whatever the order of the benches in the configuration. ``.ci/run`` now
-runs the tests beside the drawing and extraction, which write nothing that
-the tests read. The clean-clone CI run at commit 91a9301, with both
-changes, ended with SIGNOFF PASS in 2613 s, and its run at ss and 30 mV took
-27.1 minutes. The ENOB bench is not written yet
+whatever the order of the benches in the configuration. The clean-clone
+CI run at commit 91a9301, with the 50 minutes and with the tests run beside
+the drawing and extraction, ended with SIGNOFF PASS in 2613 s, and its run
+at ss and 30 mV took 27.1 minutes. The ENOB bench is not written yet
 and comes in step 10 of the order of work (Kokif architecture, section
 Order of work). At 1.28 s per period its 20000 periods would cost about
 7 core hours.
+
+The CI run of the landing at commit 1a132e7 stopped at 60 minutes in the
+spec step, on the design of 91a9301. So did three clean-clone CI runs of
+that commit and of 7fd6658 on the development machine, where one clock
+period of ``spike_rate`` cost 1.93 s of a core with one run at a time (run
+"windows"), against 1.28 s with eight runs at a time in the run at 9240249.
+Three changes shorten CI without changing what is simulated:
+
+- ``spike_rate`` and ``power`` pause their firing-period transient where
+  SPIKE rises and end it 200 ns later. Before, they went on to 1.2 expected
+  periods and 1 us more. At tt and 150 mV on the extracted block the
+  figures were the same to the last printed digit, and the ``power`` run
+  took 374 s against 456 s (run "pause").
+- ``.ci/run`` starts the sign-off once the netlists and layouts exist, and
+  runs the tests and the klayout-pex extraction beside it. Sign-off reads
+  only the netlists and layouts, and extracts the layouts itself.
+- ``offset`` bisects a 60 mV window around VTH in 11 steps, where it
+  bisected the whole supply in 15 (Comparator page, section Benches). On the
+  extracted block at tt, seeds 3 and 7, the offsets moved by 21 and 13 uV,
+  inside the two searches' resolution, and the runs took 99 and 111 s
+  against 151 and 143 s (run "window").
+
+Two more changes followed the clean-clone CI runs below:
+
+- ``ota_offset`` forces each flip-flop's state through a switch that opens
+  0.5 ns into the transient, and sets the states with ``alter``, where it
+  gave initial conditions from parameters that each state had to parse
+  again with ``reset``. At tt, seed 1, on the extracted block the eight
+  state currents moved by at most 0.03 pA, the offset by 0.00003 mV and Gm
+  by 0.01 %, and the run took 23 s against 33 s. At ss, seed 1, on the
+  schematic the offset moved from 0.25741 mV to 0.25753 mV and Gm by
+  0.03 % (run "forcing").
+- ``offset`` reads each decision at the first rising clock edge, 8 ns after
+  it, where it read the second edge 100 ns later. The operating point that
+  starts each step has VMEM applied, so the preamplifier has settled at the
+  first edge. Over seeds 1 to 12 at tt on the extracted block, eleven
+  offsets were the same to the last digit and one moved by 29 uV, one step
+  of the search, and a run took about 50 s against about 72 s (run "first
+  edge").
+
+The clean-clone CI run at commit 478bb92 on the development machine, with
+the first two changes, still stopped at 60 minutes. Sign-off began a minute in, and ``spike_rate``
+started its runs 14 minutes in, once the 120 ``ota_offset`` runs had been
+taken. Its run at tt and 30 mV took 43.7 minutes, and the run at ss and
+30 mV had not ended after 45.6 minutes when CI stopped. The run at ff and
+30 mV started only after ten other spike-rate runs, 31 minutes in. A whole
+``signoff run signoff/modulator.toml`` on the same build afterwards, with
+nothing beside it, ended with SIGNOFF PASS in about 61 minutes. Its spec
+step took 3592 s, and its run at ss and 30 mV took 2991 s, 9 s inside the
+50 minutes that ``spike_rate`` gives a run. That machine therefore cannot
+sign off within the hour, and no figure of these two runs is quoted in
+section Sign-off.
+
+Two more clean-clone CI runs on the development machine, at commit fa9c334
+with all five changes and at d34ff04 with the tests and the extraction at
+nice 5 as well, also stopped at 60 minutes. In both, every sign-off run but
+the one at ss and 30 mV had ended by then, as the progress list that
+``.ci/run`` prints at its limit shows. The 120 ``ota_offset`` runs ended
+9.5 and 8.3 minutes into the sign-off, against 14 minutes before, with
+32 s a run in the second, and an ``offset`` run took 50 s. At d34ff04 the
+run at ss and 30 mV, about 1400 clock periods (Gm 105.4 nS and Cmem
+6.80 pF in its log), reached the 50 minutes that ``spike_rate`` gives a
+run, so sign-off reported no value for it, while the runs at tt and ff and
+30 mV took 47 and 33 minutes. Every other binding row was met, with worst
+figures within 0.01 mV of the sign-off run above: OTA offset 3-sigma
+-0.638 mV, comparator offset sigma 2.506 mV and 3-sigma -7.610 mV. The nice
+5 did not shorten that run, and it stretched the tests to 45 minutes, where
+a bound of 120 s on the wall clock in ``tests/test_search.py`` failed, so
+it was taken back and the bound replaced by the count of simulations that
+the test already checks. On that machine, then, one clock period at ss
+and 30 mV cost more than 2.1 s with the other runs beside it, and the hour
+cannot hold that run
+after the 10 minutes that CI needs before it starts; the clean-clone runs
+at 9240249 and 91a9301, where the same run took 29.1 and 27.1 minutes, were
+made when the machine was faster.
+
+Most of a period's cost is the rotation divider, whose 196 transistors
+are evaluated at every Newton iteration whether they switch or not. On the
+schematic at tt and 150 mV, the ``spike_rate`` deck with its firing-period
+transient cut to 6 us took 78 s of analysis with the divider clocked, 59 s
+with the divider's clock held low and 20 s with the divider taken out and
+its six outputs tied (run "divider").

@@ -428,10 +428,11 @@ the page Integrate-and-fire modulator says where one does.
 Offset results
 ~~~~~~~~~~~~~~
 
-``benches/ota_offset.sp`` sets each of the eight states by initial
-conditions on the divider's flip-flops, reads the output current into the
-held membrane node at the operating point, checks that every bit held, and
-takes Gm from a 1 mV step. ``vos_mv`` is the input at which the average of
+``benches/ota_offset.sp`` sets each of the eight states by forcing the
+divider's flip-flops through switches that open 0.5 ns into a 20 ns
+transient, reads the output current into the held membrane node at the
+operating point, checks that every bit held to the end of the transient,
+and takes Gm from a 1 mV step. ``vos_mv`` is the input at which the average of
 the eight currents is zero. The table gives the 40-sample figures on the
 schematic (run "offset") and on sign-off's extraction.
 

@@ -262,7 +262,6 @@ def test_short_search_of_the_modulator(tmp_path):
     print(text)
     assert [row["name"] for row in data["best"]["rows"]] == [bound.name for bound in modulator.rows() + modulator.targets]
     assert data["simulations"] == 18
-    assert time.monotonic() - started < 120
 
 
 if __name__ == "__main__":

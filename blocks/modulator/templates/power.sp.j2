@@ -65,10 +65,20 @@ alter Vwobble sin = [ 0 0 1meg 300n ]
 alter Rhold = 1e12
 let ideal_period = membrane * {{ '%g' % conditions.vref }} / (transconductance * {{ vin }})
 let stop_time = {{ '%g' % release }} + 1.5 * ideal_period + 1u
+let level = {{ corner.vdd }} / 2
+
+* pause where SPIKE rises and go on for 200 ns, which covers its fall one clock period later
+stop when v(spike) > $&level
 tran 0.1n $&stop_time 0 10n
+let fired = time[length(time) - 1]
+if fired < stop_time - 1n
+  let until = fired + 200n
+  delete all
+  stop when time > $&until
+  resume
+end
 let spike_at_op = v(spike)[0]
 print spike_at_op
-let level = {{ corner.vdd }} / 2
 meas tran start when v(rstn)=$&level rise=1
 meas tran fire when v(spike)=$&level rise=1
 meas tran done when v(spike)=$&level fall=1

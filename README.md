@@ -13,7 +13,7 @@ The same `blocks/NAME/sizing.toml` feeds the schematic (`kokif render`) and the 
 | `make test` | runs the pytest suite |
 | `make test-slow` | runs the slow tests, which CI leaves out (the OTA offset held against the spike rate, about 5 minutes on two cores) |
 
-They create the virtual environments on first use: `.venv` (Python 3.11, kokif, Optuna and pytest) and `.venv-pex` (Python 3.12, klayout-pex). `.ci/run` calls `make test` beside the drawing and extraction and then signs off as `make check` does, with a hard limit of 60 minutes.
+They create the virtual environments on first use: `.venv` (Python 3.11, kokif, Optuna and pytest) and `.venv-pex` (Python 3.12, klayout-pex). `.ci/run` renders the netlists and draws the layouts, then runs `make signoff` (`signoff run signoff/modulator.toml`, whole, as `make check` does), with `make test` and `make extract` beside it, under a hard limit of 60 minutes. Sign-off reads only the netlists and layouts, and does its own extraction. CI prints the machine's cores and load first, and, if it stops at the limit, `scripts/ci_progress.sh` lists how many of each bench's sign-off runs had started and ended.
 
 Other targets that you can use while working:
 
