@@ -255,7 +255,7 @@ pair (1.9 mV) and the latch input pair divided by the preamplifier gain
 
 At the fast and hot crossing (ff, 85 C) the spike-rate row fails at 120 mV
 and 150 mV with VRST and VTH each driven through 1 kOhm. The other crossings
-have not been run after extraction.
+have not been run.
 
 Simulation cost
 ---------------
