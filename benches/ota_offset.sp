@@ -85,6 +85,11 @@ while state < 8
   let half = 0.5 * v(vddd)[0]
   let read = (v(xdut.swp)[last] gt half) + 2 * (v(xdut.swt)[last] gt half) + 4 * (v(xdut.swf)[last] gt half)
   let wrong = wrong + abs(read - state)
+  * A forced node that no cell has floats, and falls to 0 once its switch opens, so each flip-flop
+  * that the read above does not see must still hold its slave node at QN = 1
+  let held = (v(xdut.xrot.xdiv0.sa)[last] gt half) + (v(xdut.xrot.xdiv1.sa)[last] gt half) + (v(xdut.xrot.xdiv2.sa)[last] gt half)
+  let held = held + (v(xdut.xrot.xdiv4.sa)[last] gt half) + (v(xdut.xff.sa)[last] gt half)
+  let wrong = wrong + 5 - held
   let spike_at_op = max(spike_at_op, vecmax(v(spike)))
   let state_pa = current[state] * 1e12
   echo "state_pa_$&state = $&state_pa"

@@ -431,8 +431,11 @@ Offset results
 ``benches/ota_offset.sp`` sets each of the eight states by forcing the
 divider's flip-flops through switches that open 0.5 ns into a 20 ns
 transient, reads the output current into the held membrane node at the
-operating point, checks that every bit held to the end of the transient,
-and takes Gm from a 1 mV step. ``vos_mv`` is the input at which the average of
+operating point, and checks at the end of the transient that every bit
+held and that the flip-flops it does not read back still hold 0, so that a
+renamed flip-flop, whose forced nodes would float, fails the run. It takes
+Gm from a 1 mV step, and kokif's ``ota_offset`` template sets the states
+the same way. ``vos_mv`` is the input at which the average of
 the eight currents is zero. The table gives the 40-sample figures on the
 schematic (run "offset") and on sign-off's extraction.
 

@@ -90,6 +90,8 @@ def broken_decks():
     lost = plain.replace("SWT SWTN SWP SWPN SWF SWFN rotator", "SWT SWTN SWP SWPN LOST LOSTN rotator\nRLOST SWF VSS 1")
     return {
         "no_spike_flip_flop": edited(plain, "XFF VDDD VSS VSS CLK RSTN SPIKE SPIKEN dff\n", ""),
+        "spike_flip_flop_renamed": edited(plain, "XFF VDDD VSS VSS CLK RSTN SPIKE SPIKEN dff\n",
+                                          "XFLOP VDDD VSS VSS CLK RSTN SPIKE SPIKEN dff\n"),
         "state_lost": lost,
         "state_lost_offset_printed": edited(lost, "if wrong eq 0\n", "if 1\n"),
         "no_offset_printed": edited(plain, "  print vos_mv\n", ""),
@@ -158,7 +160,8 @@ def test_mean_just_past_at_one_corner_fails_the_row(stub_runs, corner):
 
 # Missing and garbled runs
 BROKEN = {
-    "no_spike_flip_flop": "ngspice exited with 1",
+    "no_spike_flip_flop": 'RHS "max(spike_at_op, vecmax(v(spike)))" invalid',
+    "spike_flip_flop_renamed": "no value printed for vos_mv",
     "state_lost": "no value printed for vos_mv",
     "state_lost_offset_printed": "rotation_errors = 16, not 0",
     "no_offset_printed": "no value printed for vos_mv",
